@@ -1,0 +1,48 @@
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CORNER ?= tt
+RTL := rtl/frisar_lfsr.sv rtl/frisar_sar.sv rtl/frisar_logic.sv
+COSIM_TOP := benches/frisar_logic_cosim_tb.sv
+VVP := build/cosim/frisar_logic.vvp
+
+.PHONY: all build venv check test signoff levels clean
+
+all: build levels
+
+# BUILD
+build: $(VVP) cells/cdac.spice
+
+$(VVP): $(RTL) $(COSIM_TOP) scripts/build_cosim.sh
+	sh scripts/build_cosim.sh $@
+
+cells/cdac.spice: scripts/gen_cdac.py
+	$(PYTHON) scripts/gen_cdac.py $@
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# WHOLE CONVERTER AT ONE CORNER
+levels: build venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/frisar.toml levels --corner $(CORNER)
+	@cat build/signoff/frisar.sim.levels/spec/levels/$(CORNER)/levels.txt
+
+# TESTS AND SIGN-OFF
+test: build venv
+	$(VPY) -m pytest -q
+
+signoff: build venv
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

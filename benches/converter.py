@@ -1,0 +1,124 @@
+"""Deck and run of the whole converter on transistors with the logic in d_cosim."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path.cwd()
+
+CLOCK_NS = 62.5
+CONVERSION_NS = 16 * CLOCK_NS
+START_NS = 1000.0
+
+# ngspice backs up after a rejected time point, and the Icarus shim then reports a time
+# reversal of a few ps. The event itself is kept, so this one message is not an error.
+SHIM_NOTE = re.compile(r"time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI")
+EDGE_NS = 20.0
+
+CORE_PINS = (["vinp", "vinn", "vref", "vdd", "0", "clk", "sample"]
+             + [f"up{bit}" for bit in range(8, -1, -1)] + [f"dn{bit}" for bit in range(8, -1, -1)]
+             + [f"code{bit}" for bit in range(3, -1, -1)] + ["apply", "cmp_en", "comp_out", "clk_int"])
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def input_pwl(fractions, level_ns, vref, vcm_in, sign):
+    """Piecewise-linear source for one side, each level held level_ns from START_NS, 20 ns edges."""
+    points = []
+    for index, fraction in enumerate(fractions):
+        volts = vcm_in + sign * fraction * vref / 2
+        start = START_NS + index * level_ns
+        if index == 0:
+            points.append((0.0, volts))
+        else:
+            points.append((start, points[-1][1]))
+            points.append((start + EDGE_NS, volts))
+    return " ".join(f"{time:.1f}n {volts:.6f}" for time, volts in points)
+
+
+def deck(fractions, level_ns, measures=(), saves=()):
+    vdd, vref, vcm_in = supply()
+    vvp = cosim_image()
+    stop_ns = START_NS + len(fractions) * level_ns + CONVERSION_NS
+    lines = [
+        f"converter at {os.environ.get('SIGNOFF_CORNER', '?')}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'cells' / 'frisar_core.spice'}",
+        "",
+        "* SUPPLIES THROUGH THE PACKAGE",
+        f"Vdd vdd_ext 0 {vdd}", "Rdd vdd_ext vdd_pkg 1", "Ldd vdd_pkg vdd 1n",
+        f"Vref vref_ext 0 {vref}", "Rref vref_ext vref_pkg 1", "Lref vref_pkg vref 1n",
+        "",
+        "* CLOCK, 16 MHz through 50 ohm with 1 ns edges",
+        f"Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {CLOCK_NS / 2 - 1}n {CLOCK_NS}n)",
+        "Rclk clk_src clk 50",
+        "",
+        "* INPUT LEVELS through 50 ohm a side",
+        f"Vinp vinp_src 0 pwl({input_pwl(fractions, level_ns, vref, vcm_in, +1)})", "Rinp vinp_src vinp 50",
+        f"Vinn vinn_src 0 pwl({input_pwl(fractions, level_ns, vref, vcm_in, -1)})", "Rinn vinn_src vinn 50",
+        "",
+        "* PINS OF THE LOGIC",
+        f"Vrst rst_src 0 pwl(0 0 200n 0 201n {vdd})", "Rrst rst_src rst_n 50",
+        f"Vdit dit_src 0 {vdd}", "Rdit dit_src dither_en 50",
+        "",
+        "Xcore " + " ".join(CORE_PINS) + " frisar_core",
+        "",
+        "* LOGIC IN D_COSIM",
+        f".param vdd={vdd}",
+        f'.model frisar_logic_vvp d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}"]',
+        f".include {ROOT / 'benches' / 'logic_cosim.inc'}",
+        "",
+        "* Device bypass and a looser reltol take a third off the run; codes matched reltol=1e-3",
+        "* over the first conversions at tt",
+        ".options bypass=1 reltol=2e-3",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(["vinp", "vinn", "xcore.top_p", "xcore.top_n", *saves]),
+        f"tran 5n {stop_ns}n",
+        *measures,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def supply():
+    vdd = float(env("SIGNOFF_VDD"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
+    vcm_in = float(os.environ.get("SIGNOFF_VCM_IN", "0.9"))
+    return vdd, vref, vcm_in
+
+
+def cosim_image():
+    vvp = ROOT / "build" / "cosim" / "frisar_logic.vvp"
+    if not vvp.exists():
+        raise SystemExit(f"{vvp} is missing; run make build")
+    return vvp
+
+
+def simulate(text):
+    """Run one deck in the signoff run folder; return the folder and ngspice's output."""
+    run = Path(env("SIGNOFF_DIR"))
+    (run / "converter.sp").write_text(text)
+    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (run / "codes.txt").unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=run, capture_output=True, text=True)
+    minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
+    print(f"ngspice took {minutes:.1f} CPU minutes")
+    log = result.stdout + result.stderr
+    (run / "ngspice.log").write_text(log)
+    errors = [line for line in log.replace("\r", "\n").splitlines()
+              if "error" in line.lower() and not SHIM_NOTE.search(line)]
+    if result.returncode != 0 or "Simulation interrupted" in log or errors:
+        raise SystemExit(f"ngspice failed ({result.returncode}): {errors[:3]}; see {run / 'ngspice.log'}")
+    return run, log

@@ -1,0 +1,29 @@
+.subckt bootstrap_switch vin vout sample vdd vss
+
+* CONTROL INVERTER
+XMinvp sampleb sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinvn sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* MAIN SWITCH
+* 16 um keeps Ron near 40 ohm at vin = 1.75 V, where body effect is largest
+XMs vout gate vin vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* BOOST CAPACITOR
+* 20 x 20 um (about 0.8 pF) against about 70 fF on the gate node holds Vgs above 0.9 vdd
+XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* PRECHARGE, SAMPLE LOW
+XMchg top gate vdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbot bottom sampleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gate discharge goes through a thick-oxide cascode because the gate node reaches vin + vdd
+XMgcas gate vdd gdis vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgoff gdis sampleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BOOST, SAMPLE HIGH
+* Thick oxide on the top-plate devices, which see up to vin + vdd across gate and drain
+XMtop gate pgate top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpup pgate gate top top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpdn pmid sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpcas pgate vdd pmid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin bottom gate vin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bootstrap_switch

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who saw only the requirements and
+the plan. A second reading of the plan added three cases (S1 to S3). Each finding below names the case
+that fails, its severity, what we changed, and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Top-plate loads outside the array (off sampling switch, preamplifier input, wiring) raise the
+       converter's gain by Cp/Ctot, so a model with array weights alone misses the end codes by 1.5 to
+       3.5 LSB and fails model agreement.
+     - high
+     - The model takes the front end's gain from a block run at each corner, with the switches, the
+       comparator input and the wire loads on the top plates.
+     - Not built yet: the model and the model_agreement row come later and stand in signoff/pending.
+       The levels bench already prints the gain it sees (1.007 at tt).
+   * - R2
+     - A coupling budget of 0.1 LSB a bit lets the signed mid-scale width reach -0.9 LSB, so the -40 dBFS
+       spur reaches -64 dBFS. The DNL sigma row cannot see a systematic error.
+     - high
+     - Signed sum of bit errors within ±0.05 LSB, each small bit within 0.03 LSB, top plates shielded,
+       every crossing line counted.
+     - Not built yet: the drawn and extracted array, its own configuration with the nominal signed DNL
+       row, and the spectral rows on extracted weights stand in signoff/pending.
+   * - R3
+     - A register that shifts once a conversion reuses three of four code bits, so the dither is a
+       filtered white sequence and the floor rises 2 to 3 dB near DC.
+     - medium
+     - The LFSR shifts four times in one clock each conversion and the code takes four adjacent bits.
+     - tests/test_logic_lfsr.py checks the RTL's codes against a reference model. The floor ripple comes
+       with the model bench.
+   * - R4
+     - At ss_cold the dither trees could not reach taps above vcm within 31 ns, and the vcm switches
+       had almost no overdrive.
+     - medium
+     - Dither units rest at vss and take taps k and 15 - k (at most 0.70 V) through NMOS trees. The vcm
+       switches are nfet_01v8_lvt.
+     - dither bench at every corner (rows dither_settling and dither_return), levels at every corner.
+   * - R5
+     - With the comparator at its 0.6 mV limit the SNDR margin is 2 dB and can never reach 3 dB.
+     - medium
+     - Comparator target 0.35 mV at every corner; the margin is a property of the specification.
+     - rows comparator_noise and comparator_noise_target.
+   * - R6
+     - The CI budget left out the power bench, the fault reruns and the mismatch run.
+     - medium
+     - The power bench takes vdd and vref power from a short transient with the logic in d_cosim; the
+       logic's power will come from OpenSTA on the routed netlist.
+     - row power (core part measured, total pending until the flow exists); CI time in the README.
+   * - R7
+     - A .noise of the preamplifier alone misses the latch's own noise, 0.08 to 0.17 mV.
+     - medium
+     - The noise bench adds the latch input pair's term at its integration-phase bias, over 1/(2 t_int),
+       referred through the preamplifier's gain. Both terms are printed.
+     - comparator_noise (preamp_mv, latch_mv).
+   * - R8
+     - A drawn CDAC configuration was said to fail the lock check.
+     - rejected
+     - None needed: its limits are its own.
+     - signoff run on the CDAC configuration, once the array is drawn.
+   * - S1
+     - A second channel seeded half a period of conversions away (2^22 conversions, 2^24 shifts) is
+       only two shifts away modulo 2^23 - 1, so two of its four code bits equal the first channel's
+       and the cross-spectrum floor stops falling.
+     - medium
+     - The second channel's seed is the state 2^22 single shifts (2^20 conversions) away, computed by
+       scripts/lfsr_second_seed.py.
+     - tests/test_logic_channels.py: worst correlation over lags -8 to 8 is 0.032 against a bound of
+       0.0625, and the naive seed fails the same check (0.218). The second channel itself is not built
+       yet and stands in signoff/pending.
+   * - S2
+     - A model that reduces the sampling front end to a gain from two points misses a cubic bow of the
+       sampled charge, which alone can take SFDR to -62 dBc while levels and model agreement pass.
+     - high
+     - The model will take the sampled charge at all 16 levels at each corner as a curve, not a gain.
+     - Not built yet: listed with the model in signoff/pending.
+   * - S3
+     - The 0.8 to 1.0 V input common mode was never simulated, and a plain nfet preamplifier pair loses
+       tail headroom at 0.8 V in ss_cold. Full scale at 1.0 V common mode also needs each side to reach
+       1.75 V.
+     - medium
+     - The preamplifier pair is nfet_01v8_lvt (tail node 178 mV at 0.8 V, ss_cold). Each side's input
+       range is 0.05 to 1.75 V.
+     - rows comparator_noise_common_mode, comparator_errors, levels_common_mode (0.8 and 1.0 V at every
+       corner), sampling_switch_resistance and sampling_switch_drive over 0.05 to 1.75 V.

@@ -1,0 +1,86 @@
+"""End-point fit of the 16-level run."""
+
+import numpy as np
+
+LEVELS = 16
+FULL_SCALE_CODES = 1024
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def level_fractions(count=LEVELS):
+    """Differential input of each level as a fraction of full scale, (2i+1)/16 about zero."""
+    return np.array([(2 * i - (count - 1)) / count for i in range(count)])
+
+
+def read_codes(path):
+    """Read 'index time_ns code' lines written by the logic's cosim wrapper."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise MeasurementError(f"{path}:{number}: expected index, time and code: {line.strip()!r}")
+            try:
+                index, time_ns, code = int(fields[0]), float(fields[1]), fields[2]
+            except ValueError as error:
+                raise MeasurementError(f"{path}:{number}: {error}") from None
+            if any(bit not in "01" for bit in code) or len(code) != 10:
+                raise MeasurementError(f"{path}:{number}: code {code!r} is not 10 known bits")
+            rows.append((index, time_ns, int(code, 2)))
+    if not rows:
+        raise MeasurementError(f"{path}: no codes")
+    return rows
+
+
+def group_by_level(rows, sample_times_ns, start_ns, period_ns, per_level, discard, count=LEVELS):
+    """Codes of each level, by the sampling instant of each conversion.
+
+    Level i is applied from start_ns + i*period_ns; the first `discard` conversions
+    sampled in it are dropped and the next `per_level` kept.
+    """
+    groups = [[] for _ in range(count)]
+    if len(sample_times_ns) != len(rows):
+        raise MeasurementError(f"{len(rows)} codes against {len(sample_times_ns)} sampling instants")
+    seen = [0] * count
+    for (_, _, code), time_ns in zip(rows, sample_times_ns):
+        level = int(np.floor((time_ns - start_ns) / period_ns))
+        if not 0 <= level < count:
+            continue
+        seen[level] += 1
+        if discard < seen[level] <= discard + per_level:
+            groups[level].append(code)
+    short = [i for i, codes in enumerate(groups) if len(codes) < per_level]
+    if short:
+        raise MeasurementError(f"levels {short} have fewer than {per_level} kept conversions")
+    return groups
+
+
+def end_point_errors(groups, fractions=None):
+    """Error of every code against the line through the mean codes of the two end levels, in LSB."""
+    if fractions is None:
+        fractions = level_fractions(len(groups))
+    if len(groups) < 2 or any(len(codes) == 0 for codes in groups):
+        raise MeasurementError("every level needs at least one code")
+    first, last = np.mean(groups[0]), np.mean(groups[-1])
+    slope = (last - first) / (fractions[-1] - fractions[0])
+    errors = []
+    for fraction, codes in zip(fractions, groups):
+        line = first + slope * (fraction - fractions[0])
+        errors.append(np.asarray(codes, dtype=float) - line)
+    return errors, slope
+
+
+def max_error_lsb(groups, fractions=None):
+    errors, _ = end_point_errors(groups, fractions)
+    return float(max(np.max(np.abs(level)) for level in errors))
+
+
+def gain(groups, fractions=None):
+    """End-point slope against the ideal, 1.0 for a converter without gain error."""
+    _, slope = end_point_errors(groups, fractions)
+    return float(slope / (FULL_SCALE_CODES / 2))

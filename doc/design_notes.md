@@ -1,0 +1,64 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the
+schematic unless an entry says otherwise, and each names the bench that gave it.
+
+## Comparator
+
+- **Decisions that depended on the held state.** At tt 11 of 20 decisions of ±0.5 LSB were wrong, at
+  ss_cold 2 (comparator_decision). The StrongARM outputs drove a NAND set-reset latch directly, whose
+  input load changes with the state it holds. Inverters now sit between the StrongARM and a NOR latch,
+  and every decision is right at all three corners.
+- **Wrong decisions at ff_hot from the time step.** With a 0.2 ns maximum step, ff_hot still gave 11 of
+  20 wrong decisions, and a 0.01 ns step gave none. The latch resolves in about 0.2 ns there, so the
+  decision bench runs with a 0.02 ns maximum step.
+- **Preamplifier noise too high.** The first cut gave 0.46 mV rms (comparator_noise, tt): about
+  16.5 nV/√Hz over a 510 MHz pole. Two crossed MIM capacitors of about 38 fF a side bring the pole to
+  60 to 100 MHz, and the gain was raised to about 8. The estimate is now 0.14 to 0.24 mV rms.
+- **Tail headroom at 0.8 V common mode.** With a plain nfet pair the tail node sat at 86 mV against a
+  vdsat of 77 mV at ss_cold, and the tail current fell 10% between 1.0 and 0.8 V. The pair is now
+  nfet_01v8_lvt, which leaves the tail node at 178 mV and moves the current by 3.5% over 0.8 to 1.0 V.
+- **Figures read from `meas` lines.** Each `meas` prints "name = value", which signoff reads as a figure.
+  The decision bench takes crossings and averages with `integ` of logical vectors instead.
+- **An error in the control block still printed a figure.** A vector named like the vdd parameter gave
+  an error, and the bench still printed `errors = 0`. It now reads `v(supply)[0]`, and a swapped-input
+  copy of the bench gave errors = 20, so the figure has teeth.
+
+## Dither DAC
+
+- **Settling 1.10 mV at tt with 7.4 pF on vcm** (dither). The plates draw their charge from the vcm
+  decoupling, which drooped about 1.3 mV and recovers with 25 kΩ times its capacitance, and every tap
+  below vcm follows. The trees themselves had settled. The decoupling is now 14.6 pF, and the worst
+  error is 0.71 mV at ss_cold.
+- **Ladder current 14.6 µA.** The first length came from a one-resistor estimate. The segments are now
+  12.4 µm long, which gives 14.96 µA at tt.
+- **Singular operating point in the bench.** The bench's top plates had only capacitors to ground. A
+  1 GΩ path on each top plate gives them a DC level.
+
+## Logic and co-simulation
+
+- **ngspice hung on the d_cosim instance.** The Icarus shim keeps one 32-bit word a port and loops on a
+  wider one, and the output vector has 36 bits. The bench wrapper splits it into 11 and 25 bits, in the
+  same order.
+- **Logic outputs 1 ns late.** d_cosim has an output delay of its own that defaults to 1 ns. The model
+  line sets `delay=10p`.
+- **Synthesis lost the top.** With a cosim wrapper in rtl/, read_slang flattened everything into the
+  uninstantiated wrapper. frisar_logic now carries the two vectors itself, and the wrapper lives with the
+  benches.
+- **False code errors in the logic bench.** The bench checked dout at edge 15 against the conversion
+  that was starting, not the one ending. The bench was wrong and is fixed; the RTL was right.
+- **Time reversal messages from the shim.** After a rejected time point ngspice backs up by a few ps,
+  and the Icarus shim prints "time reversal ... in Icarus Shim VPI" (723 times in the levels run at tt).
+  The events are kept. The converter benches accept this one message and fail on any other error.
+
+## Whole converter
+
+- **The levels run took 15 s of CPU a microsecond.** Every clock edge excited the 1 nH package
+  inductance against the 10 pF on-chip decoupling, a resonance near 1.6 GHz with a Q of 10, and ngspice
+  followed the ringing with 10 ps steps. A 10 Ω, 20 pF snubber on vdd and on vref takes the Q below 1.
+  A one-conversion run went from 30 s to 9 s, and the bench from about 16 to about 8 CPU minutes.
+- **Still over 6 CPU minutes.** About 100 time points fall at each clock edge, where the clock buffer
+  and the logic's bridges switch, so the 66 µs run needs about 160,000 points. Device bypass and
+  reltol = 2e-3 take a fifth off. The codes of the first conversions were the same with reltol = 1e-3.
+- **Last level short of conversions.** The run stopped 200 ns after the last level, before the last
+  code was out. It now runs one conversion longer.
