@@ -4,7 +4,7 @@ comparator input-referred noise, a .noise estimate of the preamplifier and the l
 * fixed bias points. The preamplifier is taken at its operating point with the latch in reset, and its
 * output noise is integrated from 100 Hz to 100 GHz. The latch decides on the preamplifier output as it
 * stands at the clock edge, so every frequency that the preamplifier passes counts. Its own pole
-* (60 to 100 MHz) sets the band, because the latch integrates for well under a nanosecond and narrows
+* (90 to 160 MHz) sets the band, because the latch integrates for well under a nanosecond and narrows
 * nothing. Drift below 100 Hz is a slow offset within one record. The latch term is the noise of its
 * input pair in the integration phase (tail on, cross-coupled pair absent, drains held 0.25 V below
 * vdd), over an equivalent noise bandwidth of 1/(2*t_int), referred to the input by the preamplifier

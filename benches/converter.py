@@ -10,7 +10,9 @@ ROOT = Path.cwd()
 
 CLOCK_NS = 62.5
 CONVERSION_NS = 16 * CLOCK_NS
-START_NS = 1000.0
+# Levels change 350 ns into the run and every level period after, which lands in the sampling
+# phase, about 30 ns after sample rises, so no conversion holds a plate while the input steps.
+START_NS = 350.0
 
 # ngspice backs up after a rejected time point, and the Icarus shim then reports a time
 # reversal of a few ps. The event itself is kept, so this one message is not an error.

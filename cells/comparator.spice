@@ -27,10 +27,12 @@ xrlp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=100 $ about 48 kohm, gain n
 xrln vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=100
 
 * BANDWIDTH LIMIT
-* Two crossed capacitors keep the plate parasitics symmetric. About 38 fF a side sets the pole near
-* 75 MHz, which keeps the preamplifier noise near 0.2 mV and still settles in the reset phase.
-xcbw1 outp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcbw2 outn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* One capacitor only. A full-scale input leaves the outputs up to 1.1 V apart, and they get about
+* 11 ns from the end of the next input step to the clock edge. Two crossed capacitors put the pole at
+* 54 MHz at ff, res high, cap high and 85 C, where the outputs were still 22 mV off and the half-LSB
+* decisions after a full-scale one came out wrong. Layout must balance the bottom plate parasitic,
+* which sits on outn only. Figures are from schematic runs of comparator_decision and comparator_noise.
+xcbw outp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 19 fF a side, settles to 2 mV, noise below 0.32 mV
 .ends comparator_preamp
 
 .subckt comparator_latch_input gatep gaten clk drainp drainn vss

@@ -13,8 +13,16 @@ schematic unless an entry says otherwise, and each names the bench that gave it.
   20 wrong decisions, and a 0.01 ns step gave none. The latch resolves in about 0.2 ns there, so the
   decision bench runs with a 0.02 ns maximum step.
 - **Preamplifier noise too high.** The first cut gave 0.46 mV rms (comparator_noise, tt): about
-  16.5 nV/√Hz over a 510 MHz pole. Two crossed MIM capacitors of about 38 fF a side bring the pole to
-  60 to 100 MHz, and the gain was raised to about 8. The estimate is now 0.14 to 0.24 mV rms.
+  16.5 nV/√Hz over a 510 MHz pole. Two crossed MIM capacitors of about 38 fF a side brought the pole to
+  60 to 100 MHz, and the gain was raised to about 8, which gave 0.14 to 0.24 mV rms.
+- **Wrong decisions after a full-scale one at a crossing corner.** At ff, 1.89 V, 85 C with res and cap
+  high (crossings configuration, comparator_decision) every half-LSB decision that followed a
+  full-scale one of the other sign was wrong, at every common mode. The two crossed capacitors put the
+  preamplifier pole at 54 MHz there, and the 1.08 V overload was still 22 mV off when the next
+  evaluation began, about 11 ns after the input ramp. The locked ss_cold corner passed only because the
+  output kept settling into the latch's window. One 2 × 2 µm capacitor now stands between the outputs,
+  which moves the pole to 89 MHz or more and leaves at most 1.9 mV. The noise estimate rose to at most
+  0.32 mV rms (ff_hot_low), still under the 0.35 mV target.
 - **Tail headroom at 0.8 V common mode.** With a plain nfet pair the tail node sat at 86 mV against a
   vdsat of 77 mV at ss_cold, and the tail current fell 10% between 1.0 and 0.8 V. The pair is now
   nfet_01v8_lvt, which leaves the tail node at 178 mV and moves the current by 3.5% over 0.8 to 1.0 V.
@@ -56,7 +64,10 @@ schematic unless an entry says otherwise, and each names the bench that gave it.
 - **The levels run took 15 s of CPU a microsecond.** Every clock edge excited the 1 nH package
   inductance against the 10 pF on-chip decoupling, a resonance near 1.6 GHz with a Q of 10, and ngspice
   followed the ringing with 10 ps steps. A 10 Ω, 20 pF snubber on vdd and on vref takes the Q below 1.
-  A one-conversion run went from 30 s to 9 s, and the bench from about 16 to about 8 CPU minutes.
+  A one-conversion run went from 30 s to 9 s, and the bench from about 16 to 7.4 to 8.3 CPU minutes a corner.
+- **Input steps during a kept conversion.** The levels changed 364 ns after a sampling instant, in
+  the middle of the bit cycling of the last kept conversion of the level before. The steps now fall
+  30 ns after sample rises, so every conversion holds its plates on a steady input.
 - **Still over 6 CPU minutes.** About 100 time points fall at each clock edge, where the clock buffer
   and the logic's bridges switch, so the 66 µs run needs about 160,000 points. Device bypass and
   reltol = 2e-3 take a fifth off. The codes of the first conversions were the same with reltol = 1e-3.
