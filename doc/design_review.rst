@@ -22,7 +22,7 @@ that fails, its severity, what we changed, and the run or test that now covers i
      - The model takes the front end's gain from a block run at each corner, with the switches, the
        comparator input and the wire loads on the top plates.
      - Not built yet: the model and the model_agreement row come later and stand in signoff/pending.
-       The levels bench already prints the gain it sees (1.007 at tt).
+       The levels bench already prints the gain it sees (1.0068 at tt).
    * - R2
      - A coupling budget of 0.1 LSB a bit lets the signed mid-scale width reach -0.9 LSB, so the -40 dBFS
        spur reaches -64 dBFS. The DNL sigma row cannot see a systematic error.
@@ -91,4 +91,5 @@ that fails, its severity, what we changed, and the run or test that now covers i
      - The preamplifier pair is nfet_01v8_lvt (tail node 178 mV at 0.8 V, ss_cold). Each side's input
        range is 0.05 to 1.75 V.
      - rows comparator_noise_common_mode, comparator_errors, levels_common_mode (0.8 and 1.0 V at every
-       corner), sampling_switch_resistance and sampling_switch_drive over 0.05 to 1.75 V.
+       corner), sampling_switch_resistance and sampling_switch_drive over 0.05 to 1.75 V, and the same
+       block rows at the crossings in signoff/crossings.toml.

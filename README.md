@@ -22,37 +22,44 @@ ngspice's d_cosim.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/frisar.toml` on the schematic (hand-written SPICE
-with estimated wire loads; nothing is drawn yet). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+Every figure below comes from `signoff run signoff/frisar.toml` and `signoff run
+signoff/crossings.toml` in a clean clone (`.ci/run`), on the schematic: hand-written SPICE with
+estimated wire loads, nothing drawn yet. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst corner is given.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| levels_typical, 16 levels against the end-point fit | ±2 LSB | 1.6 LSB | tt | schematic, logic in d_cosim |
-| levels, same at every corner | ±2 LSB | 1.6 LSB | tt (1.4 to 1.6) | schematic, logic in d_cosim |
-| comparator_noise, input-referred | 0.6 mV rms | 0.24 mV rms | ff_hot | schematic, .noise estimate |
+| levels_typical, 16 levels against the end-point fit | ±2 LSB | 1.23 LSB | tt | schematic, logic in d_cosim |
+| levels, same at every corner | ±2 LSB | 1.40 LSB | ss_cold | schematic, logic in d_cosim |
+| comparator_noise, input-referred | 0.6 mV rms | 0.30 mV rms | ff_hot | schematic, .noise estimate |
 | cdac_dnl_mid, sigma of 30 mismatch samples | 0.3 LSB | 0.035 LSB | tt | schematic (array not drawn) |
 | logic_bench failures | 0 | 0 | RTL | Icarus, ideal front end |
 | logic_reset, unknown outputs | 0 | 0 | RTL | Icarus |
-| power, vdd and vref of the core | (400 µW with logic) | 87.4 µW | tt | schematic; logic power not yet included |
+| power, vdd and vref of the core | 400 µW with the logic | 87.3 µW | tt | schematic, logic power not included yet |
 | model_agreement, sfdr, small_tone_spur, sndr | | not measured | | the model is not built |
 | flow rows | | not measured | | the flow is not run |
 
-The project adds rows of its own for the plan's block targets:
+We add rows of our own for the plan's block targets (signoff/frisar.toml):
 
 | row | limit | worst | where |
 |---|---|---|---|
-| levels_common_mode (0.8 and 1.0 V input common mode) | ±2 LSB | 0.8 LSB | ss_cold, 1.0 V |
-| comparator_noise_target (0.8, 0.9, 1.0 V) | 0.35 mV rms | 0.24 mV rms | ff_hot, 0.8 V |
+| levels_common_mode, end and middle levels at 0.8 and 1.0 V common mode | ±2 LSB | 0.80 LSB | ss_cold, 1.0 V |
+| comparator_noise_target at 0.8, 0.9 and 1.0 V | 0.35 mV rms | 0.30 mV rms | ff_hot, 0.8 V |
 | comparator_errors, ±0.5 LSB and full-scale inputs | 0 | 0 | every corner |
-| comparator_decision_time | 10 ns | 0.72 ns | ss_cold |
+| comparator_decision_time | 10 ns | 0.64 ns | ss_cold |
 | dither_settling, plate against its tap 31 ns after apply | 1 mV | 0.71 mV | ss_cold |
-| bottom_plate_return, referred to the top plates at the sampling instant | 0.05 LSB | 0.029 LSB | ff_hot |
+| dither_return, plates at vss before sampling | 0.1 mV | 0.00007 mV | ff_hot |
+| bottom_plate_return, referred to the top plates at the sampling instant | 0.05 LSB | 0.034 LSB | ss_cold |
 | sampling_switch_resistance, 0.05 to 1.75 V | 100 Ω | 63 Ω | ff_hot |
-| sampling_switch_drive, Vgs as a share of vdd | at least 0.9 | 0.96 | ss_cold |
+| sampling_switch_drive, Vgs as a share of vdd | at least 0.9 | 0.92 | ff_hot |
+
+signoff/crossings.toml runs the blocks' shortest benches and levels_common_mode's bench at 0.9 V at
+four crossings of the specification's ranges: ss at 1.89 V and -40 C, ff at 1.71 V and 85 C, and each
+process corner with the passives of the other side. All its rows are met. The worst are 0.73 LSB for
+the levels (ff at 1.71 V), 0.32 mV rms of comparator noise and 69 Ω of switch resistance.
 
 The comparator noise is an estimate from two .noise runs, because ngspice has no periodic noise
-analysis. The core draws 61.1 µW from vdd and 26.3 µW from vref at tt (power bench, 8 conversions).
+analysis. The core draws 61.1 µW from vdd and 26.2 µW from vref at tt (power bench, 8 conversions).
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
 prints.
 
@@ -72,9 +79,8 @@ runs one corner. CI runs `.ci/run`, which installs make and python3-venv where t
 verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is
 SIGNOFF OPEN.
 
-The levels bench takes about 8 CPU minutes at one corner, more than the 6 minutes aimed at (see
-doc/design_notes.md). A whole `signoff run` took 10 minutes of wall time and 53 CPU minutes on
-8 cores.
+The levels bench takes 6.9 to 7.7 CPU minutes at one corner, more than the 6 minutes aimed at (see
+doc/design_notes.md). `.ci/run` took 10.3 minutes of wall time on 8 cores.
 
 ## Files
 
@@ -84,5 +90,5 @@ doc/design_notes.md). A whole `signoff run` took 10 minutes of wall time and 53 
 | rtl/ | frisar_logic, the SAR sequencer and the LFSR |
 | benches/ | ngspice decks, the converter benches (Python around ngspice), the logic benches and the d_cosim include |
 | measure/ | end-point fit and plate measurements, with tests in tests/ |
-| signoff/ | frisar.toml, the locked limits and the pending list |
+| signoff/ | frisar.toml, crossings.toml, the locked limits and the pending list |
 | doc/ | design review and design notes |
