@@ -4,9 +4,13 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from measure.levels import MeasurementError, end_point_errors, group_by_level, read_codes  # noqa: E402
 
 CLOCK_NS = 62.5
 CONVERSION_NS = 16 * CLOCK_NS
@@ -124,3 +128,16 @@ def simulate(text):
     if result.returncode != 0 or "Simulation interrupted" in log or errors:
         raise SystemExit(f"ngspice failed ({result.returncode}): {errors[:3]}; see {run / 'ngspice.log'}")
     return run, log
+
+
+def convert_levels(fractions, per_level=2, discard=2):
+    """Convert each level for discard + per_level conversions; return the run folder, kept codes and errors."""
+    level_ns = (per_level + discard) * CONVERSION_NS
+    run, _ = simulate(deck(fractions, level_ns))
+    try:
+        rows = read_codes(run / "codes.txt")
+        groups = group_by_level(rows, START_NS, level_ns, per_level, discard, count=len(fractions))
+        errors, _ = end_point_errors(groups, fractions)
+    except (MeasurementError, OSError) as error:
+        raise SystemExit(f"levels: {error}")
+    return run, groups, errors

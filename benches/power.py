@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from converter import CONVERSION_NS, START_NS, deck, simulate, supply  # noqa: E402
 
-sys.path.insert(0, str(Path.cwd()))
 from measure.levels import MeasurementError  # noqa: E402
 from measure.plates import read_wrdata, worst_return_lsb  # noqa: E402
 

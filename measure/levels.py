@@ -37,17 +37,15 @@ def read_codes(path):
     return rows
 
 
-def group_by_level(rows, sample_times_ns, start_ns, period_ns, per_level, discard, count=LEVELS):
-    """Codes of each level, by the sampling instant of each conversion.
+def group_by_level(rows, start_ns, period_ns, per_level, discard, count=LEVELS):
+    """Codes of each level, by the sampling instant that each row carries.
 
     Level i is applied from start_ns + i*period_ns; the first `discard` conversions
     sampled in it are dropped and the next `per_level` kept.
     """
     groups = [[] for _ in range(count)]
-    if len(sample_times_ns) != len(rows):
-        raise MeasurementError(f"{len(rows)} codes against {len(sample_times_ns)} sampling instants")
     seen = [0] * count
-    for (_, _, code), time_ns in zip(rows, sample_times_ns):
+    for _, time_ns, code in rows:
         level = int(np.floor((time_ns - start_ns) / period_ns))
         if not 0 <= level < count:
             continue

@@ -60,24 +60,22 @@ def test_swapped_end_levels_give_negative_gain():
 
 
 def test_grouping_by_sampling_instant():
-    rows, times = [], []
+    rows = []
     for level in range(16):
         for conversion in range(4):
             time_ns = 1000 + level * 4000 + conversion * 1000 + 250
             code = 100 + level if conversion >= 2 else 0
-            rows.append((len(rows), time_ns + 700, code))
-            times.append(time_ns)
-    groups = group_by_level(rows, times, 1000, 4000, per_level=2, discard=2)
+            rows.append((len(rows), time_ns, code))
+    groups = group_by_level(rows, 1000, 4000, per_level=2, discard=2)
     assert groups[0] == [100, 100]
     assert groups[15] == [115, 115]
 
 
 def test_missing_conversions_fail():
-    rows = [(0, 1000.0, 512)]
     with pytest.raises(MeasurementError):
-        group_by_level(rows, [1250.0], 1000, 4000, per_level=2, discard=2)
+        group_by_level([(0, 1250.0, 512)], 1000, 4000, per_level=2, discard=2)
     with pytest.raises(MeasurementError):
-        group_by_level(rows, [], 1000, 4000, per_level=2, discard=2)
+        group_by_level([], 1000, 4000, per_level=2, discard=2)
 
 
 def test_read_codes(tmp_path):
