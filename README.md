@@ -79,8 +79,8 @@ runs one corner. CI runs `.ci/run`, which installs make and python3-venv where t
 verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is
 SIGNOFF OPEN.
 
-The levels bench takes 6.9 to 7.7 CPU minutes at one corner, more than the 6 minutes aimed at (see
-doc/design_notes.md). `.ci/run` took 10.3 minutes of wall time on 8 cores.
+The levels bench takes 6.9 to 8.6 CPU minutes at one corner, more than the 6 minutes aimed at (see
+doc/design_notes.md). `.ci/run` took 10 to 12 minutes of wall time on 8 cores.
 
 ## Files
 

@@ -64,7 +64,7 @@ schematic unless an entry says otherwise, and each names the bench that gave it.
 - **The levels run took 15 s of CPU a microsecond.** Every clock edge excited the 1 nH package
   inductance against the 10 pF on-chip decoupling, a resonance near 1.6 GHz with a Q of 10, and ngspice
   followed the ringing with 10 ps steps. A 10 Ω, 20 pF snubber on vdd and on vref takes the Q below 1.
-  A one-conversion run went from 30 s to 9 s, and the bench from about 16 to 6.9 to 7.7 CPU minutes a corner.
+  A one-conversion run went from 30 s to 9 s, and the bench from about 16 to 6.9 to 8.6 CPU minutes a corner (two clean-clone runs).
 - **Input steps during a kept conversion.** The levels changed 364 ns after a sampling instant, in
   the middle of the bit cycling of the last kept conversion of the level before. The steps now fall
   30 ns after sample rises, so every conversion holds its plates on a steady input.
