@@ -43,6 +43,55 @@ schematic unless an entry says otherwise, and each names the bench that gave it.
 - **Singular operating point in the bench.** The bench's top plates had only capacitors to ground. A
   1 GΩ path on each top plate gives them a DC level.
 
+## Comparator offset
+
+The comparator_offset bench finds the decision threshold by bisection, one mismatch sample a run. The
+inputs come through 50 Ω onto 4.7 pF a side at 0.9 V, and clk_cmp has 1 ns edges at 16 MHz. Each
+transient holds four evaluations: a −40 mV input sets the held output low, a test input follows, then
++40 mV sets it high and a second test input follows. Two searches of 12 steps over ±20 mV run side by
+side, one from each held state, and the bench prints their mean as offset_mv and their difference as
+hysteresis_mv. A decision that is not within a tenth of vdd of a rail 20 ns and 29 ns into its
+evaluation, a priming decision that comes out wrong, a transient that stops early, or a search that
+ends at the edge of its range prints an error and no figure.
+
+| run | corner | samples | mean | sigma | mean − 3σ | mean + 3σ | source |
+|---|---|---|---|---|---|---|---|
+| comparator_offset, seeds 1 to 30 | tt | 30 | −0.94 mV | 3.48 mV | −11.37 mV | +9.50 mV | schematic |
+| comparator_offset, nominal | tt, ss_cold, ff_hot | 0 | 0.005, 0, 0.005 mV | | | | schematic |
+
+The single samples lie between −9.64 and +8.81 mV, and the two searches end within one 0.01 mV step
+of each other in every sample and at every corner, so the held state leaves no measurable memory.
+The row holds mean ± 3σ within ±15 mV (5 LSB). A sample costs about 18.5 CPU seconds (12 transients
+of 250 ns), so the 30 samples take about 9.3 CPU minutes.
+
+- **Runs stopped at clock corners.** With a 0.02 ns maximum step, 5 of 30 samples at tt stopped with
+  a timestep too small at 93.75, 187.5 or 218.75 ns, each the corner of a clock edge. A time point
+  landed a rounding error short of the corner. The maximum step is now 0.01987 ns, off the clock's
+  0.25 ns grid, and all 30 samples and the three nominal corners ran.
+- **The threshold moves with the time step.** Hand runs of the deck of sample 3 at tt gave −9.63 mV
+  with a 0.01 ns maximum step (gear), −9.64 mV with 0.021 ns and −9.75 mV with 0.05 ns (trapezoidal),
+  and −11.88 mV with a false hysteresis of 5.3 mV with 0.1 ns (gear). The latch resolves an imbalance
+  of a few microvolts, so the step stays near 0.02 ns.
+- **A search that ran to the edge.** The first cut moved the wrong bound after each decision and
+  ended at −20 mV at tt with no mismatch. The edge check printed an error in place of a figure.
+- **Another draw by hand.** A run.sp started without signoff's start-up file (ngbehavior=hsa) drew
+  another sample for the same seed. To repeat a sample by hand, point SPICE_USERINIT_DIR at the
+  run's build/signoff/NAME/spice folder.
+
+## Planted dither fault
+
+The patch tests/cases/dither_ditn_same_code.patch gives the ditn tree the same gates as the ditp
+tree, the slip of copying one tree to make the other. Both plates then go to tap k, so the dither
+becomes a common-mode step with no differential part. The dither_settling row reads each plate
+against its own tap and catches it at every corner. The figures come from a scratch configuration
+that held the dither bench, the dither_settling row and the fault entry (signoff run, schematic).
+
+| corner | settle_err_mv, clean | settle_err_mv, patched |
+|---|---|---|
+| tt | 0.650 | 703.1 |
+| ss_cold | 0.707 | 703.1 |
+| ff_hot | 0.601 | 703.1 |
+
 ## Logic and co-simulation
 
 - **ngspice hung on the d_cosim instance.** The Icarus shim keeps one 32-bit word a port and loops on a
