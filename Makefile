@@ -6,18 +6,33 @@ RTL := rtl/frisar_lfsr.sv rtl/frisar_sar.sv rtl/frisar_logic.sv
 COSIM_TOP := benches/frisar_logic_cosim_tb.sv
 VVP := build/cosim/frisar_logic.vvp
 
-.PHONY: all build venv check test signoff levels clean
+.PHONY: all build venv layout render check test signoff levels clean
 
 all: build levels
 
 # BUILD
-build: $(VVP) cells/cdac.spice
+build: $(VVP) cells/cdac.spice layout
 
 $(VVP): $(RTL) $(COSIM_TOP) scripts/build_cosim.sh
 	sh scripts/build_cosim.sh $@
 
 cells/cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl > build/layout/cdac.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/layout/cdac.log; exit 1; }
+
+# The PNG is committed; remake it after a layout change
+render: build/layout/cdac.gds
+	$${PYTHON_EXE:-python3} scripts/render_cdac.py build/layout/cdac.gds doc/cdac_layout.png
 
 venv: $(VENV)/.done
 

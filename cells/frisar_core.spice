@@ -7,7 +7,7 @@ Xbsp vinp top_p sample vdd vss bootstrap_switch
 Xbsn vinn top_n sample vdd vss bootstrap_switch
 
 * CAPACITOR ARRAY
-Xcdac top_p top_n bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd cdac
+Xcdac top_p top_n bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd vss cdac
 
 * BOTTOM-PLATE SWITCHES
 Xsw up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
