@@ -42,20 +42,22 @@ XCsnvdd3 snvdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCsnvdd4 snvdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ESTIMATED WIRE LOADS
-* Plain capacitors stand for wiring until the core is drawn
-Cwtp top_p vss 10f
-Cwtn top_n vss 10f
+* The drawn array brings its own wiring with its extraction. These estimates stand for the routes
+* between blocks until the core is drawn: top plates to the comparator and sampling switches, plate
+* buses to the switches and the dither DAC.
+Cwtp top_p vss 5f
+Cwtn top_n vss 5f
 Cwcp top_p top_n 1f
-Cwb8p bp8 vss 30f
-Cwb8n bn8 vss 30f
-Cwb7p bp7 vss 16f
-Cwb7n bn7 vss 16f
-Cwb6p bp6 vss 9f
-Cwb6n bn6 vss 9f
-Cwb5p bp5 vss 6f
-Cwb5n bn5 vss 6f
-Cwb4p bp4 vss 4f
-Cwb4n bn4 vss 4f
+Cwb8p bp8 vss 5f
+Cwb8n bn8 vss 5f
+Cwb7p bp7 vss 5f
+Cwb7n bn7 vss 5f
+Cwb6p bp6 vss 4f
+Cwb6n bn6 vss 4f
+Cwb5p bp5 vss 4f
+Cwb5n bn5 vss 4f
+Cwb4p bp4 vss 3f
+Cwb4n bn4 vss 3f
 Cwb3p bp3 vss 3f
 Cwb3n bn3 vss 3f
 Cwb2p bp2 vss 3f
@@ -64,8 +66,8 @@ Cwb1p bp1 vss 3f
 Cwb1n bn1 vss 3f
 Cwb0p bp0 vss 3f
 Cwb0n bn0 vss 3f
-Cwdp bpd vss 5f
-Cwdn bnd vss 5f
+Cwdp bpd vss 3f
+Cwdn bnd vss 3f
 Cwvcm vcm vss 50f
 Cwclk clk_cmp vss 20f
 Cwcmp comp_out vss 10f

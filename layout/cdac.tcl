@@ -57,20 +57,27 @@ proc gap_y {g} {
     return [expr {($g + 0.5) * $row_pitch}]
 }
 
-proc side_of_gap {g} {
-    return [expr {$g % 2 == 0 ? "p" : "n"}]
+# Rows 4k and 4k + 3 are top_p's, rows 4k + 1 and 4k + 2 top_n's. A strip runs between the two rows
+# of a side, and none between rows of different sides.
+proc side_of_row {r} {
+    return [expr {$r % 4 == 0 || $r % 4 == 3 ? "p" : "n"}]
+}
+
+proc strip_of_gap {g} {
+    return [expr {$g % 4 == 3 ? "p" : ($g % 4 == 1 ? "n" : "")}]
 }
 
 # PLACEMENT PLAN
 # Every position (r, c) and its point image (31 - r, 31 - c) hold the same bit and side, so each bit's
-# centroid is the array's centre. Sides alternate as a checkerboard. Column pairs 2p, 2p + 1 at the same
-# distance from the centre carry one bit, interleaved; the centre four columns hold bit 5 and the small
-# bits, smallest nearest the centre, with both dither units in the centre row.
+# centroid is the array's centre. Column pairs 2p, 2p + 1 at the same distance from the centre carry one
+# bit, interleaved; the centre four columns hold bit 5 and the small bits, smallest nearest the centre.
+# The two centre rows are top_p's, so bpd sits at the centre and bnd one row below it, and the lone
+# units of each side (dither and bit 0) share the centre as their joint centroid.
 array set net {}
 set pair_bit {1 8 2 7 3 8 4 6 5 8 6 7 7 8}
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
-        set side [expr {($r + $c) % 2 == 0 ? "p" : "n"}]
+        set side [side_of_row $r]
         set ring [expr {int(abs(int($c / 2) - 7.5) - 0.5)}]
         if {$ring > 0} {
             set net($r,$c) b$side[dict get $pair_bit $ring]
@@ -79,9 +86,9 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 set net(15,15) bpd
-set net(15,16) bnd
 set net(16,16) bp0
-set net(16,15) bn0
+set net(14,16) bnd
+set net(17,15) bn0
 
 set centre {}
 for {set r 0} {$r < $rows} {incr r} {
@@ -96,7 +103,7 @@ set queue(n) $queue(p)
 foreach entry [lsort -real -index 0 [lsort -integer -index 1 $centre]] {
     lassign $entry distance r c
     if {[info exists net($r,$c)]} continue
-    set side [expr {($r + $c) % 2 == 0 ? "p" : "n"}]
+    set side [side_of_row $r]
     set queue($side) [lassign $queue($side) bit]
     set net($r,$c) b$side$bit
     set net([expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}]) b$side$bit
@@ -178,7 +185,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set side [string index $name 1]
 
         # top plate stub to the strip of its side
-        set up [expr {[side_of_gap $r] eq $side}]
+        set up [expr {[strip_of_gap $r] eq $side}]
         set stub [expr {[mirrored $c] ? $x + 0.53 : $x - 0.93}]
         if {$up} {
             rect metal4 $stub [expr {$y + 0.7}] [expr {$stub + 0.4}] [expr {[gap_y $r] + 0.2}]
@@ -230,22 +237,28 @@ set bottom_shield [expr {[gap_y -2] - 0.6}]
 set top_shield [expr {[gap_y $rows] + 0.6}]
 
 # TOP PLATES
-# One m4 strip in every row gap, alternating sides, so every unit has a top_p strip on one side and a
-# top_n strip on the other and its bottom plate couples to both alike. top_p strips join on the left,
-# top_n strips on the right, as two interleaved combs. The top_p strip above the dummy row only
-# evens the two sides' strip count.
-for {set g -1} {$g <= $rows} {incr g} {
+# An m4 strip between the two rows of each side, top_p strips joined on the left and top_n strips on
+# the right, as two interleaved combs. A top plate thus lies next to bottom plates of its own side only.
+# Between rows of different sides an m4 line at vss, tied to the left dummy's top plate, keeps the
+# top_p and top_n units apart.
+for {set g -1} {$g < $rows} {incr g} {
     set y [gap_y $g]
-    if {[side_of_gap $g] eq "p"} {
+    if {[strip_of_gap $g] eq ""} {
+        set x [column_x -1]
+        rect metal4 [expr {$left_edge - 0.3}] [expr {$y - 0.2}] [expr {$right_edge + 0.3}] [expr {$y + 0.2}]
+        rect metal4 [expr {$x - 0.93}] [expr {[row_y $g] + 0.7}] [expr {$x - 0.53}] [expr {$y + 0.2}]
+        continue
+    }
+    if {[strip_of_gap $g] eq "p"} {
         rect metal4 [expr {$left_edge - 1.9}] [expr {$y - 0.2}] [expr {$right_edge + 0.3}] [expr {$y + 0.2}]
     } else {
         rect metal4 [expr {$left_edge - 0.3}] [expr {$y - 0.2}] [expr {$right_edge + 1.9}] [expr {$y + 0.2}]
     }
 }
-rect metal4 [expr {$left_edge - 1.9}] [expr {[gap_y 0] - 0.2}] [expr {$left_edge - 0.9}] [expr {[gap_y $rows] + 0.2}]
-rect metal4 [expr {$right_edge + 0.9}] [expr {[gap_y -1] - 0.2}] [expr {$right_edge + 1.9}] [expr {[gap_y [expr {$rows - 1}]] + 0.2}]
-tag top_p metal4 [expr {$left_edge - 1.4}] [gap_y 0]
-tag top_n metal4 [expr {$right_edge + 1.4}] [gap_y -1]
+rect metal4 [expr {$left_edge - 1.9}] [expr {[gap_y -1] - 0.2}] [expr {$left_edge - 0.9}] [expr {[gap_y [expr {$rows - 1}]] + 0.2}]
+rect metal4 [expr {$right_edge + 0.9}] [expr {[gap_y 1] - 0.2}] [expr {$right_edge + 1.9}] [expr {[gap_y [expr {$rows - 3}]] + 0.2}]
+tag top_p metal4 [expr {$left_edge - 1.4}] [gap_y -1]
+tag top_n metal4 [expr {$right_edge + 1.4}] [gap_y 1]
 
 # SHIELDS
 # An m2 sheet at vss under every row gap keeps the strips off the m1 trunks; under the units the
