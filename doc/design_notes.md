@@ -73,3 +73,109 @@ schematic unless an entry says otherwise, and each names the bench that gave it.
   reltol = 2e-3 take a fifth off. The codes of the first conversions were the same with reltol = 1e-3.
 - **Last level short of conversions.** The run stopped 200 ns after the last level, before the last
   code was out. It now runs one conversion longer.
+
+## CDAC layout
+
+The array is drawn by layout/cdac.tcl, which Magic runs in batch (`make layout`, into
+build/layout/cdac.gds). It places one cap_mim_m3_1 cell from Magic's generator (2 × 2 µm, one subcell
+that every instance shares) for each of the 1,024 units of cells/cdac.spice, in 32 rows and 32
+columns, with a ring of 132 dummy units whose plates both go to vss. doc/cdac_layout.png is rendered
+from the GDS by scripts/render_cdac.py (`make render`).
+
+- **Unit and pitch.** The generator's bottom plate is 3.86 × 2.4 µm, with capm to one side and a
+  via3 pad to the bottom plate on the other. Unrelated m3 must stay 1.34 µm from capm (capm.11), so
+  columns alternate in orientation: pads face pads across 0.4 µm and top sides face top sides across
+  1.2 µm. The outer columns turn their pads to the dummies. Rows are 3.6 µm apart. The real units take
+  149 × 114 µm, and the whole cell with its ring, combs and buses 161 × 139 µm (22,377 µm²).
+- **Placement.** Each position and its point image about the array's centre hold the same bit and
+  side, so every bit's centroid is the centre. Rows 4k and 4k + 3 belong to top_p and rows 4k + 1 and
+  4k + 2 to top_n. Column pairs at the same distance from the centre carry bits 8, 7, 8, 6, 8, 7, 8
+  going outwards, and the centre four columns hold bit 5 and the small bits, smallest nearest the
+  centre. The two centre rows belong to top_p, so bpd is at the centre and bnd diagonally next to it,
+  one row lower.
+  Bit 0 and the dither unit of each side share the centre as their joint centroid.
+- **Top plates.** An m4 strip runs between the two rows of each side and takes a short m4 stub from
+  every unit's top contact. The top_p strips join on the left and the top_n strips on the right, as
+  two interleaved combs. Between rows of different sides an m4 line at vss runs instead.
+- **Bottom plates.** Each unit drops through via2 to an m2 tap under its own plate and then through
+  via1 to an m1 trunk. The two columns whose pads face share 18 trunk tracks. Trunks run down out of
+  the array, away from the combs, to one m2 bus a net, where the ports are labelled. An m2 sheet at vss
+  lies under every row gap, so a trunk never sees a top-plate strip, and under the units the bottom
+  plates themselves shield it.
+- **vss.** Shields, dummies and the vss lines join on m2 bars at both sides, and one substrate tap
+  ties the substrate to them, because an untied substrate would be a floating node in the extracted
+  netlist.
+
+### Lines next to the top plates
+
+Every line that lies next to a top plate is listed below with its effect on the signed budget of the
+mid-scale width, ε8 − (ε7 + … + ε0) within ±0.05 LSB (about 0.45 fF a side) and each small bit within
+0.03 LSB. Capacitances come from the extracted netlist of `signoff extract signoff/cdac.toml cdac`.
+
+| line | where it meets a top plate | capacitance | effect on bit weights |
+|---|---|---|---|
+| a unit's own stub, top contact and capm edge over its bottom plate | every unit alike | 0.74 fF a unit (379 fF a side) | scales every bit alike, no DNL |
+| bottom plates and via3 pads of the same side next to a strip | every unit sees one strip of its side | included above | same for every unit |
+| bottom plates of the other side | across the vss lines and at the comb ends | 4.8 fF a side in all | below 0.01 fF a unit, spread over all bits |
+| m1 trunks and m2 taps | under the m2 shields or under bottom plates | not seen by Magic | none |
+| m2 buses to the ports | outside the array, below it | none | none |
+| vss shields, vss lines, dummies | strips and stubs | 196 fF (top_p), 166 fF (top_n) | attenuation only |
+| top_p to top_n | comb ends | 0.6 fF | attenuation only |
+| logic lines (up, dn) and driver supplies | none cross this cell | none | none |
+
+No line that swings 1.8 V crosses the array, so the 2.4 times weighting per fF does not arise inside
+this cell. The routes from the buses to the switches and from the combs to the comparator are outside
+it and stay as estimates in frisar_core.
+
+Summing the extracted couplings by bit, each side alone gives a mid-scale sum of +0.020 LSB (top_p)
+and −0.026 LSB (top_n). The differential move cancels most of it, and the extracted cdac_dnl reads
+−0.0028 LSB at tt, with every small bit within 0.0004 LSB.
+
+### Results
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| dnl_mid_lsb, signed, no mismatch | −0.0028 | −0.0023 | −0.0034 | `signoff run signoff/cdac.toml`, extracted |
+| err8_lsb | −0.0014 | −0.0012 | −0.0017 | `signoff sim signoff/cdac.toml cdac_dnl`, extracted |
+| largest small-bit error (bits 0 to 5) | 0.0004 | 0.0003 | 0.0005 | same, extracted |
+| span_ratio, bit moves over vref | 0.959 | 0.965 | 0.952 | same, extracted |
+| span_ratio | 0.992 | | | same with `--schematic` |
+| dnl_mid_lsb sigma, 30 fixed-seed samples | 0.029 | | | `signoff sim signoff/frisar.toml cdac_dnl --samples 30`, extracted |
+
+span_ratio is the differential top-plate move of all nine bits over vref, with the 25 fF comparator
+load on each top plate. Its drop from the schematic measures the top-plate parasitics of the drawn
+array. The extracted netlist holds 1,156 instances of cap_mim_m3_1 w=2 l=2: the 1,024 units, each on
+its own top and bottom net, and the 132 dummies with both plates on vss, which LVS drops and which
+carry no charge in simulation. Each unit keeps the kit's model (9.25 fF at tt) and adds its 0.74 fF of
+own wiring. cdac.wiring_fF is 4,276 fF over all nets, most of it from bottom plates to vss (506 fF on
+bp8) and to their own top plate.
+
+### Extraction times
+
+| run | units | time | tool |
+|---|---|---|---|
+| Magic alone, signoff's flat extraction script, a 80 × 78 µm clip of the flattened GDS | 289 | 0.4 s | wall clock |
+| the same, whole cell | 1,156 | 0.9 s | wall clock |
+| `signoff extract signoff/cdac.toml cdac`, extraction and LVS | 1,156 | 2 s | wall clock |
+| `signoff run signoff/cdac.toml`, whole | 1,156 | 12 s | wall clock |
+
+The whole cell was extracted first because the script was ready before a partial run was set up.
+The clip was timed afterwards.
+
+### Failures
+
+- **Top plates loaded by the other side.** The first placement gave sides as a checkerboard and put a
+  strip in every row gap, top_p and top_n alternating. The extraction held 213 fF from top_p to top_n
+  and 93 fF a side from each top plate to the other side's bottom plates, and cdac_dnl read a
+  span_ratio of 0.862 at tt (extracted). By that ratio the converter's input range would shrink to
+  about 0.87 of vref, below the levels bench's ±15/16 of full scale (an estimate, not simulated). Rows are now paired by side, with a strip only between rows of
+  one side and a vss line between sides. span_ratio is 0.959, with 0.6 fF between the top plates and
+  4.8 fF a side to the other side's bottom plates.
+- **Bit 8 heavier at the array's edge.** In the first orientation the outer columns turned their top
+  sides to the dummies, so they lacked the coupling from a neighbour's bottom plate that every other
+  unit has. Summed from the extraction, bit 8 was 0.41 fF a side heavier than its share, about
+  0.04 LSB at tt and more at the low cap corner. The outer columns now turn their pads to the dummies,
+  so every unit has a unit's bottom plate across its top side.
+- **Via enclosures.** The first DRC run (`signoff run signoff/cdac.toml --only drc`) found m1 short
+  of via1 at the trunk ends and m2 short of via2 at the dummies' drops. Both now reach 0.1 µm past
+  their vias.
