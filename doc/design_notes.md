@@ -150,6 +150,19 @@ carry no charge in simulation. Each unit keeps the kit's model (9.25 fF at tt) a
 own wiring. cdac.wiring_fF is 4,276 fF over all nets, most of it from bottom plates to vss (506 fF on
 bp8) and to their own top plate.
 
+The bench sees a coupling between the halves. With 1 fF added from bp8 to top_n, the tt deck that
+`signoff sim signoff/cdac.toml cdac_dnl --schematic` writes gives dnl_mid_lsb = −0.054, and +0.054
+with the same capacitor to top_p (ngspice on that deck, schematic).
+
+### Converter on the extracted array
+
+`signoff sim signoff/frisar.toml levels --corner tt` with the extracted array and the other blocks as
+schematics gives max_error_lsb = 1.67 LSB (within ±2 LSB) and gain = 1.040, with end codes 12 and
+1010 for ±15/16 of full scale. It took 7.3 CPU minutes. A gain above 1 means a smaller input range,
+and the array's top-plate parasitics account for about 3.4% of it (span_ratio 0.959 extracted against
+0.992 on the schematic). The schematic array was not run through levels here. The largest errors lie at
++0.19 to +0.56 of full scale (+1.1 to +1.7 LSB), and each level is the mean of two dithered codes.
+
 ### Extraction times
 
 | run | units | time | tool |
@@ -157,7 +170,7 @@ bp8) and to their own top plate.
 | Magic alone, signoff's flat extraction script, a 80 × 78 µm clip of the flattened GDS | 289 | 0.4 s | wall clock |
 | the same, whole cell | 1,156 | 0.9 s | wall clock |
 | `signoff extract signoff/cdac.toml cdac`, extraction and LVS | 1,156 | 2 s | wall clock |
-| `signoff run signoff/cdac.toml`, whole | 1,156 | 12 s | wall clock |
+| `signoff run signoff/cdac.toml`, whole, with the fault | 1,156 | 10 s | wall clock |
 
 The whole cell was extracted first because the script was ready before a partial run was set up.
 The clip was timed afterwards.
