@@ -1,11 +1,8 @@
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl
-
 # GEOMETRY, UM
 # The generator's 2 x 2 um unit has its bottom plate (m3) 3.86 x 2.4 um about the cell origin, capm
 # off centre towards one side and a via3 pad to the bottom plate on the other. Unrelated m3 must stay
 # 1.34 um from capm (capm.11), which sets the 1.2 um gap between facing top sides.
 set half_w 1.93
-set half_h 1.2
 set pad_gap 0.4
 set top_gap 1.2
 set row_pitch 3.6
@@ -71,7 +68,7 @@ proc strip_of_gap {g} {
 # Every position (r, c) and its point image (31 - r, 31 - c) hold the same bit and side, so each bit's
 # centroid is the array's centre. Column pairs 2p, 2p + 1 at the same distance from the centre carry one
 # bit, interleaved; the centre four columns hold bit 5 and the small bits, smallest nearest the centre.
-# The two centre rows are top_p's, so bpd sits at the centre and bnd one row below it, and the lone
+# The two centre rows are top_p's, so bpd sits at the centre and bnd diagonally one row lower; the lone
 # units of each side (dither and bit 0) share the centre as their joint centroid.
 array set net {}
 set pair_bit {1 8 2 7 3 8 4 6 5 8 6 7 7 8}
