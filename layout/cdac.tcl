@@ -258,11 +258,17 @@ tag top_p metal4 [expr {$left_edge - 1.4}] [gap_y -1]
 tag top_n metal4 [expr {$right_edge + 1.4}] [gap_y 1]
 
 # SHIELDS
-# An m2 sheet at vss under every row gap keeps the strips off the m1 trunks; under the units the
-# bottom plates themselves shield.
+# An m2 sheet at vss under every strip keeps it off the m1 trunks; under the units the bottom plates
+# themselves shield. Gaps with a vss line get m2 only under the dummy columns, for the dummies' drops,
+# because a full sheet there would only load the bottom plates.
 for {set g -2} {$g <= $rows} {incr g} {
     set y [gap_y $g]
-    rect metal2 [expr {$left_edge - 1.9}] [expr {$y - 0.6}] [expr {$right_edge + 1.9}] [expr {$y + 0.6}]
+    if {$g < 0 || $g >= $rows - 1 || [strip_of_gap $g] ne ""} {
+        rect metal2 [expr {$left_edge - 1.9}] [expr {$y - 0.4}] [expr {$right_edge + 1.9}] [expr {$y + 0.4}]
+    } else {
+        rect metal2 [expr {$left_edge - 1.9}] [expr {$y - 0.4}] [expr {[column_x 0] - $half_w - 0.3}] [expr {$y + 0.4}]
+        rect metal2 [expr {[column_x [expr {$columns - 1}]] + $half_w + 0.3}] [expr {$y - 0.4}] [expr {$right_edge + 1.9}] [expr {$y + 0.4}]
+    }
 }
 rect metal2 [expr {$left_edge - 1.9}] $bottom_shield [expr {$left_edge - 0.9}] $top_shield
 rect metal2 [expr {$right_edge + 0.9}] $bottom_shield [expr {$right_edge + 1.9}] $top_shield
