@@ -100,8 +100,8 @@ from the GDS by scripts/render_cdac.py (`make render`).
 - **Bottom plates.** Each unit drops through via2 to an m2 tap under its own plate and then through
   via1 to an m1 trunk. The two columns whose pads face share 18 trunk tracks. Trunks run down out of
   the array, away from the combs, to one m2 bus a net, where the ports are labelled. An m2 sheet at vss
-  lies under every row gap, so a trunk never sees a top-plate strip, and under the units the bottom
-  plates themselves shield it.
+  lies under every strip, so a trunk never sees a top plate, and under the units the bottom plates
+  themselves shield it.
 - **vss.** Shields, dummies and the vss lines join on m2 bars at both sides, and one substrate tap
   ties the substrate to them, because an untied substrate would be a floating node in the extracted
   netlist.
@@ -114,12 +114,12 @@ mid-scale width, ε8 − (ε7 + … + ε0) within ±0.05 LSB (about 0.45 fF a si
 
 | line | where it meets a top plate | capacitance | effect on bit weights |
 |---|---|---|---|
-| a unit's own stub, top contact and capm edge over its bottom plate | every unit alike | 0.74 fF a unit (379 fF a side) | scales every bit alike, no DNL |
+| a unit's own stub, top contact and capm edge over its bottom plate | every unit alike | 0.74 fF a unit (380 fF a side) | scales every bit alike, no DNL |
 | bottom plates and via3 pads of the same side next to a strip | every unit sees one strip of its side | included above | same for every unit |
-| bottom plates of the other side | across the vss lines and at the comb ends | 4.8 fF a side in all | below 0.01 fF a unit, spread over all bits |
+| bottom plates of the other side | across the vss lines and at the comb ends | 1.1 fF a side in all | below 0.003 fF a unit, spread over all bits |
 | m1 trunks and m2 taps | under the m2 shields or under bottom plates | not seen by Magic | none |
 | m2 buses to the ports | outside the array, below it | none | none |
-| vss shields, vss lines, dummies | strips and stubs | 196 fF (top_p), 166 fF (top_n) | attenuation only |
+| vss shields, vss lines, dummies | strips and stubs | 182 fF (top_p), 153 fF (top_n) | attenuation only |
 | top_p to top_n | comb ends | 0.6 fF | attenuation only |
 | logic lines (up, dn) and driver supplies | none cross this cell | none | none |
 
@@ -127,18 +127,18 @@ No line that swings 1.8 V crosses the array, so the 2.4 times weighting per fF d
 this cell. The routes from the buses to the switches and from the combs to the comparator are outside
 it and stay as estimates in frisar_core.
 
-Summing the extracted couplings by bit, each side alone gives a mid-scale sum of +0.020 LSB (top_p)
-and −0.026 LSB (top_n). The differential move cancels most of it, and the extracted cdac_dnl reads
-−0.0028 LSB at tt, with every small bit within 0.0004 LSB.
+Summing the extracted couplings by bit, each side alone gives a mid-scale sum of +0.022 LSB (top_p)
+and −0.028 LSB (top_n). The differential move cancels most of it, and the extracted cdac_dnl reads
+−0.0034 LSB at tt, with every small bit within 0.0005 LSB.
 
 ### Results
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| dnl_mid_lsb, signed, no mismatch | −0.0028 | −0.0023 | −0.0034 | `signoff run signoff/cdac.toml`, extracted |
-| err8_lsb | −0.0014 | −0.0012 | −0.0017 | `signoff sim signoff/cdac.toml cdac_dnl`, extracted |
-| largest small-bit error (bits 0 to 5) | 0.0004 | 0.0003 | 0.0005 | same, extracted |
-| span_ratio, bit moves over vref | 0.959 | 0.965 | 0.952 | same, extracted |
+| dnl_mid_lsb, signed, no mismatch | −0.0034 | −0.0028 | −0.0041 | `signoff run signoff/cdac.toml`, extracted |
+| err8_lsb | −0.0017 | −0.0014 | −0.0021 | `signoff sim signoff/cdac.toml cdac_dnl`, extracted |
+| largest small-bit error (bits 0 to 5) | 0.0004 | 0.0004 | 0.0005 | same, extracted |
+| span_ratio, bit moves over vref | 0.961 | 0.966 | 0.954 | same, extracted |
 | span_ratio | 0.992 | | | same with `--schematic` |
 | dnl_mid_lsb sigma, 30 fixed-seed samples | 0.029 | | | `signoff sim signoff/frisar.toml cdac_dnl --samples 30`, extracted |
 
@@ -147,8 +147,9 @@ load on each top plate. Its drop from the schematic measures the top-plate paras
 array. The extracted netlist holds 1,156 instances of cap_mim_m3_1 w=2 l=2: the 1,024 units, each on
 its own top and bottom net, and the 132 dummies with both plates on vss, which LVS drops and which
 carry no charge in simulation. Each unit keeps the kit's model (9.25 fF at tt) and adds its 0.74 fF of
-own wiring. cdac.wiring_fF is 4,276 fF over all nets, most of it from bottom plates to vss (506 fF on
-bp8) and to their own top plate.
+own wiring. cdac.wiring_fF is 3,605 fF over all nets, most of it on the bottom plates: bp8 has 337 fF
+to vss, 190 fF to its own top plate and 164 fF to bp7, mainly where the pads of the two bits face.
+The top plates have 182 fF (top_p) and 153 fF (top_n) to vss and 0.6 fF to each other.
 
 The bench sees a coupling between the halves. With 1 fF added from bp8 to top_n, the tt deck that
 `signoff sim signoff/cdac.toml cdac_dnl --schematic` writes gives dnl_mid_lsb = −0.054, and +0.054
@@ -157,11 +158,13 @@ with the same capacitor to top_p (ngspice on that deck, schematic).
 ### Converter on the extracted array
 
 `signoff sim signoff/frisar.toml levels --corner tt` with the extracted array and the other blocks as
-schematics gives max_error_lsb = 1.67 LSB (within ±2 LSB) and gain = 1.040, with end codes 12 and
-1010 for ±15/16 of full scale. It took 7.3 CPU minutes. A gain above 1 means a smaller input range,
-and the array's top-plate parasitics account for about 3.4% of it (span_ratio 0.959 extracted against
-0.992 on the schematic). The schematic array was not run through levels here. The largest errors lie at
-+0.19 to +0.56 of full scale (+1.1 to +1.7 LSB), and each level is the mean of two dithered codes.
+schematics gives max_error_lsb = 1.6 LSB (within ±2 LSB) and gain = 1.0375, with end codes 13 and
+1009 for ±15/16 of full scale. It took 7.4 CPU minutes. A gain above 1 means a smaller input range,
+and the array's top-plate parasitics account for about 3% of it (span_ratio 0.961 extracted against
+0.992 on the schematic). The schematic array was not run through levels here. The largest errors,
++1.0 to +1.6 LSB, lie between +0.19 and +0.81 of full scale, and each code carries up to half an LSB
+of dither. The same run on the layout before the shields were narrowed gave 1.67 LSB and a gain of
+1.040.
 
 ### Extraction times
 
@@ -181,14 +184,23 @@ The clip was timed afterwards.
   strip in every row gap, top_p and top_n alternating. The extraction held 213 fF from top_p to top_n
   and 93 fF a side from each top plate to the other side's bottom plates, and cdac_dnl read a
   span_ratio of 0.862 at tt (extracted). By that ratio the converter's input range would shrink to
-  about 0.87 of vref, below the levels bench's ±15/16 of full scale (an estimate, not simulated). Rows are now paired by side, with a strip only between rows of
-  one side and a vss line between sides. span_ratio is 0.959, with 0.6 fF between the top plates and
-  4.8 fF a side to the other side's bottom plates.
+  about 0.87 of vref, below the levels bench's ±15/16 of full scale (an estimate, not simulated).
+  Rows are now paired by side, with a strip only between rows of one side and a vss line between
+  sides. span_ratio is now 0.961, with 0.6 fF between the top plates and 1.1 fF a side to the other
+  side's bottom plates.
 - **Bit 8 heavier at the array's edge.** In the first orientation the outer columns turned their top
   sides to the dummies, so they lacked the coupling from a neighbour's bottom plate that every other
   unit has. Summed from the extraction, bit 8 was 0.41 fF a side heavier than its share, about
   0.04 LSB at tt and more at the low cap corner. The outer columns now turn their pads to the dummies,
   so every unit has a unit's bottom plate across its top side.
+- **Bottom plates loaded by the shields.** With a 1.2 µm m2 sheet under every row gap, bp8 had
+  506 fF to vss, and the power bench at ss_cold (`signoff sim signoff/frisar.toml power --corner
+  ss_cold`, extracted array) gave return_lsb = 0.0472 against 0.05, where the schematic array gives
+  0.0329 in the same run with `--schematic`. The sheets are now 0.8 µm wide and lie only under the
+  strips, which took bp8 to 337 fF, but return_lsb stayed at 0.0474, so the vss wiring does not set
+  it. What remains on bp8 is its coupling to bp7 (164 fF) and to its own top plate (190 fF) besides
+  the vss wiring. The row is met with 5% margin. More margin would come from the vcm switches, which
+  were sized for estimated loads of 30 fF on bp8.
 - **Via enclosures.** The first DRC run (`signoff run signoff/cdac.toml --only drc`) found m1 short
   of via1 at the trunk ends and m2 short of via2 at the dummies' drops. Both now reach 0.1 µm past
   their vias.
