@@ -170,8 +170,8 @@ of dither. The same run on the layout before the shields were narrowed gave 1.67
 
 | run | units | time | tool |
 |---|---|---|---|
-| Magic alone, signoff's flat extraction script, a 80 × 78 µm clip of the flattened GDS | 289 | 0.4 s | wall clock |
-| the same, whole cell | 1,156 | 0.9 s | wall clock |
+| Magic alone, signoff's flat extraction script, a 80 × 78 µm clip of the flattened GDS | 289 | 0.5 s | wall clock |
+| the same, whole cell | 1,156 | 1.0 s | wall clock |
 | `signoff extract signoff/cdac.toml cdac`, extraction and LVS | 1,156 | 2 s | wall clock |
 | `signoff run signoff/cdac.toml`, whole, with the fault | 1,156 | 10 s | wall clock |
 
