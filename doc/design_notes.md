@@ -92,8 +92,7 @@ from the GDS by scripts/render_cdac.py (`make render`).
   4k + 2 to top_n. Column pairs at the same distance from the centre carry bits 8, 7, 8, 6, 8, 7, 8
   going outwards, and the centre four columns hold bit 5 and the small bits, smallest nearest the
   centre. The two centre rows belong to top_p, so bpd is at the centre and bnd diagonally next to it,
-  one row lower.
-  Bit 0 and the dither unit of each side share the centre as their joint centroid.
+  one row lower. Bit 0 and the dither unit of each side share the centre as their joint centroid.
 - **Top plates.** An m4 strip runs between the two rows of each side and takes a short m4 stub from
   every unit's top contact. The top_p strips join on the left and the top_n strips on the right, as
   two interleaved combs. Between rows of different sides an m4 line at vss runs instead.
@@ -117,7 +116,7 @@ mid-scale width, ε8 − (ε7 + … + ε0) within ±0.05 LSB (about 0.45 fF a si
 | a unit's own stub, top contact and capm edge over its bottom plate | every unit alike | 0.74 fF a unit (380 fF a side) | scales every bit alike, no DNL |
 | bottom plates and via3 pads of the same side next to a strip | every unit sees one strip of its side | included above | same for every unit |
 | bottom plates of the other side | across the vss lines and at the comb ends | 1.1 fF a side in all | below 0.003 fF a unit, spread over all bits |
-| m1 trunks and m2 taps | under the m2 shields or under bottom plates | not seen by Magic | none |
+| m1 trunks and m2 taps | under the m2 shields or under bottom plates | part of the two rows above | none beyond them |
 | m2 buses to the ports | outside the array, below it | none | none |
 | vss shields, vss lines, dummies | strips and stubs | 182 fF (top_p), 153 fF (top_n) | attenuation only |
 | top_p to top_n | comb ends | 0.6 fF | attenuation only |
