@@ -3,11 +3,13 @@
 
 * BIT SLICES
 * Widths scale with the bit's capacitance down to the kit's minimum, so every
-* bottom plate has about the same time constant (about 0.5 ns at bit 8)
-Xs8 up8 dn8 bp8 bn8 vref vcm vdd vss cdac_switch_bit wn=4 wp=8 wc=4 wd=2
-Xs7 up7 dn7 bp7 bn7 vref vcm vdd vss cdac_switch_bit wn=2 wp=4 wc=2 wd=1
-Xs6 up6 dn6 bp6 bn6 vref vcm vdd vss cdac_switch_bit wn=1 wp=2 wc=1 wd=0.5
-Xs5 up5 dn5 bp5 bn5 vref vcm vdd vss cdac_switch_bit wn=0.5 wp=1 wc=0.5 wd=0.42
+* bottom plate has about the same time constant (about 0.5 ns at bit 8).
+* The vcm switches of bits 8 to 5 are twice that. vcm is still moving at the sampling instant while
+* it recovers, and the plates must follow it closely with the drawn array's plate wiring on them.
+Xs8 up8 dn8 bp8 bn8 vref vcm vdd vss cdac_switch_bit wn=4 wp=8 wc=8 wd=2
+Xs7 up7 dn7 bp7 bn7 vref vcm vdd vss cdac_switch_bit wn=2 wp=4 wc=4 wd=1
+Xs6 up6 dn6 bp6 bn6 vref vcm vdd vss cdac_switch_bit wn=1 wp=2 wc=2 wd=0.5
+Xs5 up5 dn5 bp5 bn5 vref vcm vdd vss cdac_switch_bit wn=0.5 wp=1 wc=1 wd=0.42
 Xs4 up4 dn4 bp4 bn4 vref vcm vdd vss cdac_switch_bit wn=0.42 wp=0.5 wc=0.42 wd=0.42
 Xs3 up3 dn3 bp3 bn3 vref vcm vdd vss cdac_switch_bit wn=0.42 wp=0.42 wc=0.42 wd=0.42
 Xs2 up2 dn2 bp2 bn2 vref vcm vdd vss cdac_switch_bit wn=0.42 wp=0.42 wc=0.42 wd=0.42

@@ -122,6 +122,13 @@ that held the dither bench, the dither_settling row and the fault entry (signoff
   reltol = 2e-3 take a fifth off. The codes of the first conversions were the same with reltol = 1e-3.
 - **Last level short of conversions.** The run stopped 200 ns after the last level, before the last
   code was out. It now runs one conversion longer.
+- **Bottom plates behind vcm on the drawn array.** With the extracted CDAC, bottom_plate_return rose
+  from 0.033 to 0.047 LSB at ss_cold (power bench), against 0.05. Both sides were high by the same
+  amount, up to 0.25 mV on bit 5, and the error fell over the conversions. vcm starts the run near
+  0.97 V and settles to 0.75 V with a time constant of about a microsecond, so it still moves at
+  the first measured sampling instants, and the plates follow it through their vcm switches with the
+  extra load of the drawn plate wiring. The vcm switches of bits 8 to 5 are twice as wide now, which
+  gives 0.011 LSB at ss_cold.
 
 ## CDAC layout
 
