@@ -50,12 +50,24 @@ levels: build venv
 test: build venv
 	$(VPY) -m pytest -q
 
+# The configurations run side by side, each logging to build/NAME.signoff.log, and the logs are
+# printed in order once all have ended
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build venv
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config; \
-	done
+	@rm -f build/*.signoff.rc build/*.signoff.log; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config > build/$$name.signoff.log 2>&1; \
+	    echo $$? > build/$$name.signoff.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/$$name.signoff.log; \
+	  rc=$$(cat build/$$name.signoff.rc 2>/dev/null || echo missing); \
+	  echo "exit status $$rc"; echo; \
+	  [ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 check: test signoff
 
