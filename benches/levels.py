@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Whole converter on transistors with the logic in d_cosim: 16 levels across full scale."""
 
+import argparse
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -10,15 +13,41 @@ from converter import convert_levels  # noqa: E402
 from measure.levels import gain, level_fractions, max_error_lsb  # noqa: E402
 
 
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--per-level", type=int, default=2)
+    parser.add_argument("--discard", type=int, default=2)
+    parser.add_argument("--means", action="store_true",
+                        help="also write each level's mean code and its residual about the best line")
+    return parser.parse_args()
+
+
+def mean_table(fractions, groups):
+    """Mean code of each level and its residual about the least-squares line, in LSB."""
+    means = np.array([np.mean(codes) for codes in groups])
+    slope, offset = np.polyfit(fractions, means, 1)
+    residuals = means - (slope * fractions + offset)
+    lines = ["level  fraction  mean_code  residual_lsb"]
+    for index, (fraction, mean, residual) in enumerate(zip(fractions, means, residuals)):
+        lines.append(f"{index:5d}  {fraction:+.4f}  {mean:9.3f}  {residual:+.3f}")
+    return lines, residuals
+
+
 def main():
+    options = arguments()
     fractions = level_fractions()
-    run, groups, errors = convert_levels(fractions)
+    run, groups, errors = convert_levels(fractions, options.per_level, options.discard)
     table = ["level  fraction  codes        error_lsb"]
     for index, (fraction, codes, level_errors) in enumerate(zip(fractions, groups, errors)):
         table.append(f"{index:5d}  {fraction:+.4f}  {' '.join(f'{c:4d}' for c in codes)}  "
                      + " ".join(f"{e:+.2f}" for e in level_errors))
     (run / "levels.txt").write_text("\n".join(table) + "\n")
     print("\n".join(table))
+    if options.means:
+        lines, residuals = mean_table(fractions, groups)
+        (run / "levels_mean.txt").write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        print(f"mean_residual_max_lsb = {np.max(np.abs(residuals)):.3f}")
     print(f"gain = {gain(groups):.5f}")
     print(f"max_error_lsb = {max_error_lsb(groups, fractions):.3f}")
 

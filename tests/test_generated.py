@@ -28,3 +28,10 @@ def test_array_has_512_units_a_side_each_its_own_instance():
             assert plates.count(f"{side}{bit}") == 2 ** bit
         assert plates.count(f"{side}d") == 1
     assert all(" m=" not in line for line in text.splitlines())
+
+
+def test_committed_front_end_deck_matches_its_generator():
+    spec = importlib.util.spec_from_file_location("gen_front_end", ROOT / "scripts" / "gen_front_end.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "front_end.sp").read_text() == module.deck()

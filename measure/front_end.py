@@ -1,0 +1,141 @@
+"""Sampled-charge curve of the front end and the harmonics it implies."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from measure.levels import MeasurementError
+from measure.plates import read_wrdata
+
+# SCHEDULE
+# Level j samples j/16 - 1 of full scale. Each level is one conversion period of 16 clocks: cycle 15
+# starts at edge FIRST_EDGE + 16 j, sample falls four edges later, bits 8..0 switch at the edges of
+# cycles 6..14, and the residue is read just before the clock falls in cycle 14, where the last
+# decision starts. Sample starts low, so the boost capacitors charge before the first level.
+LEVELS = 33
+CLOCK_NS = 62.5
+EDGE0_NS = 10.0
+FIRST_EDGE = 4
+EDGES_PER_LEVEL = 16
+READ_AFTER_EDGE_NS = (25.0, 30.0)
+FULL_SCALE_LSB = 512
+TONE_DBFS = -1.0
+HARMONICS = 15
+POINTS = 4096
+
+
+def level_lsb(count=LEVELS):
+    """Differential input of each level in LSB, j/16 of full scale from -1 to +1."""
+    half = (count - 1) // 2
+    return FULL_SCALE_LSB * (np.arange(count) - half) / half
+
+
+def level_code(input_lsb):
+    """Odd code nearest below the input (above it at the bottom end), within the array's +-511."""
+    codes = np.where(input_lsb > 0, input_lsb - 1, input_lsb + 1)
+    codes = np.where(input_lsb == 0, -1, codes)
+    return np.clip(codes, -511, 511).astype(int)
+
+
+def edge_ns(edge):
+    return EDGE0_NS + CLOCK_NS * edge
+
+
+def level_edge(level):
+    """Clock edge that starts cycle 15 (sampling) of a level."""
+    return FIRST_EDGE + EDGES_PER_LEVEL * level
+
+
+def read_window_ns(level):
+    start = edge_ns(level_edge(level) + 15)
+    return start + READ_AFTER_EDGE_NS[0], start + READ_AFTER_EDGE_NS[1]
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a waveform over [start, stop], trapezoidal on the simulator's own points."""
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the run ({time[0]:.4g} to {time[-1]:.4g} s) misses the window {start:.4g} to {stop:.4g} s")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def residues_lsb(time, differential, lsb_volts, count=LEVELS):
+    """Top-plate differential of each level at its read window, in LSB."""
+    return np.array([window_mean(time, differential, start * 1e-9, stop * 1e-9) / lsb_volts
+                     for start, stop in (read_window_ns(level) for level in range(count))])
+
+
+def check_curve(input_lsb, output_lsb):
+    input_lsb = np.asarray(input_lsb, dtype=float)
+    output_lsb = np.asarray(output_lsb, dtype=float)
+    if input_lsb.ndim != 1 or input_lsb.shape != output_lsb.shape or len(input_lsb) < 9:
+        raise MeasurementError(f"a curve needs at least 9 matching points, got {input_lsb.shape} and {output_lsb.shape}")
+    if not (np.all(np.isfinite(input_lsb)) and np.all(np.isfinite(output_lsb))):
+        raise MeasurementError("the curve holds a value that is not a number")
+    if np.any(np.diff(input_lsb) <= 0):
+        raise MeasurementError("the curve's inputs must rise")
+    return input_lsb, output_lsb
+
+
+def end_point_bow(input_lsb, output_lsb):
+    """Deviation of each point from the line through the two end points, in LSB."""
+    input_lsb, output_lsb = check_curve(input_lsb, output_lsb)
+    slope = (output_lsb[-1] - output_lsb[0]) / (input_lsb[-1] - input_lsb[0])
+    return output_lsb - (output_lsb[0] + slope * (input_lsb - input_lsb[0]))
+
+
+def largest_bow_lsb(input_lsb, output_lsb):
+    return float(np.max(np.abs(end_point_bow(input_lsb, output_lsb))))
+
+
+def harmonics_dbc(input_lsb, output_lsb, tone_dbfs=TONE_DBFS, count=HARMONICS):
+    """Harmonics 2..count of a sine of tone_dbfs passed through the curve, in dBc (negative)."""
+    input_lsb, output_lsb = check_curve(input_lsb, output_lsb)
+    amplitude = FULL_SCALE_LSB * 10 ** (tone_dbfs / 20)
+    if input_lsb[0] > -amplitude or input_lsb[-1] < amplitude:
+        raise MeasurementError(f"the curve ({input_lsb[0]:.0f} to {input_lsb[-1]:.0f} LSB) does not span the tone's +-{amplitude:.0f} LSB")
+    curve = CubicSpline(input_lsb, output_lsb)
+    phase = 2 * np.pi * np.arange(POINTS) / POINTS
+    spectrum = np.abs(np.fft.rfft(curve(amplitude * np.sin(phase))))
+    return 20 * np.log10(spectrum[2:count + 1] / spectrum[1])
+
+
+def sfdr_dbc(input_lsb, output_lsb, tone_dbfs=TONE_DBFS):
+    """Distance from the fundamental to the largest harmonic, as a positive dBc figure."""
+    return float(-np.max(harmonics_dbc(input_lsb, output_lsb, tone_dbfs)))
+
+
+def sampled_curve(residue_lsb, codes):
+    """Sampled input in LSB: the code that was applied plus the residue left on the top plates."""
+    return np.asarray(codes, dtype=float) + np.asarray(residue_lsb, dtype=float)
+
+
+def write_curve(path, input_lsb, output_lsb):
+    bow = end_point_bow(input_lsb, output_lsb)
+    lines = ["input_lsb  sampled_lsb  bow_lsb"]
+    lines += [f"{x:+9.1f}  {y:+11.4f}  {b:+8.4f}" for x, y, b in zip(input_lsb, output_lsb, bow)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(folder):
+    folder = Path(folder)
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
+    time, waves = read_wrdata(folder / "front_end_wave.txt", ["vd"])
+    inputs = level_lsb()
+    outputs = sampled_curve(residues_lsb(time, waves["vd"], vref / 512), level_code(inputs))
+    write_curve(folder / "front_end_curve.txt", inputs, outputs)
+    harmonics = harmonics_dbc(inputs, outputs)
+    print(f"bow_lsb = {largest_bow_lsb(inputs, outputs):.4f}")
+    print(f"sfdr_dbc = {-np.max(harmonics):.2f}")
+    for order in (2, 3, 5):
+        print(f"hd{order}_dbc = {harmonics[order - 2]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "."))
+    except (MeasurementError, OSError) as error:
+        sys.exit(f"front_end: {error}")
