@@ -73,3 +73,62 @@ schematic unless an entry says otherwise, and each names the bench that gave it.
   reltol = 2e-3 take a fifth off. The codes of the first conversions were the same with reltol = 1e-3.
 - **Last level short of conversions.** The run stopped 200 ns after the last level, before the last
   code was out. It now runs one conversion longer.
+
+## Front end
+
+The front_end bench (benches/front_end.sp, made by scripts/gen_front_end.py) drives frisar_core with
+the converter's own timing and no logic. Each of 33 levels (j/16 of full scale, j = −16 … 16) is
+sampled through the bootstrap switches, the level's odd code nearest the input is applied bit by bit at
+the converter's edges, and the top-plate differential is averaged over 25 to 30 ns after the edge of
+cycle 14, just before the last decision starts. Code plus residue is the sampled input in LSB.
+measure/front_end.py takes the bow against the end-point line, and passes a −1 dBFS sine through a
+cubic spline of the curve for the harmonics. One corner takes about 3.5 CPU minutes.
+
+### Check against the transistors
+
+The levels-mean run (`make levels-mean CORNER=tt`, levels bench with 12 conversions a level after one
+discarded, schematic, dither on, about 29 minutes) gave the same mean codes as the first landing's run.
+Its residuals about the best line were compared with the front_end curve of the same circuit at the 16
+levels (schematic, run front_end at tt and ff_hot before any change).
+
+| level | tt transistors | tt curve | tt curve with dither codes | ff_hot transistors | ff_hot curve | ff_hot curve with dither codes |
+|---|---|---|---|---|---|---|
+| 0 | +0.11 | +0.50 | +0.14 | +0.55 | +0.66 | +0.61 |
+| 4 | −0.17 | −0.42 | −0.23 | −0.51 | −0.53 | −0.50 |
+| 9 | +0.66 | +0.39 | +0.68 | +0.64 | +0.49 | +0.59 |
+| 15 | −0.65 | −0.51 | −0.71 | −0.67 | −0.67 | −0.62 |
+| largest difference, 16 levels | | 0.39 | 0.066 | | 0.15 | 0.063 |
+
+- **The plain curve missed at tt by 0.39 LSB (level 0) and 0.26 LSB (level 9).** The cause is the
+  dither term. The 12 dither codes of a level do not average to 7.5, and the quantiser rounds each
+  dithered sample, so a mean code carries up to a few tenths of an LSB that the curve does not. The
+  LFSR sequence is fixed, so scripts/front_end_vs_levels.py gives every kept conversion its own code
+  (conversion index from codes.txt, tests/lfsr_model.py), quantises curve plus dither offset, and fits
+  the quantiser's gain and offset once a corner. The curve then reproduces every level within
+  0.066 LSB at tt and 0.063 LSB at ff_hot, one code in 12 conversions. The HD2 of −70 dBc in the
+  transistors' residuals is this sampling term. The curve itself is odd, with HD2 under −100 dBc.
+- The ff_hot comparison used the published ff_hot residuals with the tt run's conversion instants and
+  dither codes, which are the same at every corner. No levels-mean run was made at ff_hot on this
+  circuit.
+- A decision threshold that depends on the decision before, the preamplifier's state at the read and
+  the dither plates' own charge were not needed to explain any level.
+
+### Causes
+
+The curve of the first landing at tt gave a bow of 0.74 LSB, HD3 −60.7 dBc and HD5 −73.2 dBc; at
+ff_hot 0.93 LSB, −58.7 and −72.0 dBc (schematic, front_end). Scratch copies, not committed, split it:
+
+| tt, schematic | bow (LSB) | HD3 (dBc) | HD5 (dBc) |
+|---|---|---|---|
+| as landed | 0.74 | −60.7 | −73.2 |
+| comparator replaced by 22 fF a side | 0.61 | −64.1 | −114 |
+| 22 fF, sampling switch 8 µm in place of 16 µm | 0.52 | −67.6 | −89.5 |
+| 22 fF, gate discharge path 8 µm in place of 2 µm | 0.12 | −82.5 | −114 |
+| comparator, gate discharge path 8 µm | 0.27 | −71.3 | −73.8 |
+
+- Most of the bow comes from the sampling switch's turn-off, not from the comparator. Halving the
+  switch gained only 3.5 dB, so the channel charge alone is not it. A four times wider gate discharge
+  path gained 18 dB. The slow fall let the share of channel charge that reaches the top plate depend
+  on the input, because the cascode discharges a gate near vin + Vth faster at high inputs.
+- The preamplifier's gate and Miller charge gives the rest, HD3 −71 dBc and the knee that makes HD5
+  −74 dBc at tt, as the first landing's probe had found.
