@@ -1,7 +1,7 @@
 .subckt bootstrap_switch vin vout sample vdd vss
 
 * CONTROL INVERTER
-XMinvp sampleb sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinvp sampleb sample vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise of sampleb, which starts the turn-off
 XMinvn sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MAIN SWITCH
@@ -9,15 +9,19 @@ XMinvn sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 XMs vout gate vin vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * BOOST CAPACITOR
-* 20 x 20 um (about 0.8 pF) against about 70 fF on the gate node holds Vgs above 0.9 vdd
-XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 24 x 24 um (about 1.15 pF) holds Vgs above 0.92 vdd against the gate node, whose load the wide
+* discharge path raised (20 x 20 um left 0.90 at ff_hot)
+XCb top bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * PRECHARGE, SAMPLE LOW
 XMchg top gate vdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbot bottom sampleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Gate discharge goes through a thick-oxide cascode because the gate node reaches vin + vdd
-XMgcas gate vdd gdis vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgoff gdis sampleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gate discharge goes through a thick-oxide cascode because the gate node reaches vin + vdd.
+* The path is wide so that the gate falls through vin + Vth fast at every input. A slow fall lets the
+* channel charge split between input and top plate by an input-dependent share, which left an odd bow
+* of 0.6 LSB and -64 dBc HD3 at tt with 2 um devices.
+XMgcas gate vdd gdis vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMgoff gdis sampleb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BOOST, SAMPLE HIGH
 * Thick oxide on the top-plate devices, which see up to vin + vdd across gate and drain
