@@ -132,3 +132,30 @@ ff_hot 0.93 LSB, −58.7 and −72.0 dBc (schematic, front_end). Scratch copies,
   on the input, because the cascode discharges a gate near vin + Vth faster at high inputs.
 - The preamplifier's gate and Miller charge gives the rest, HD3 −71 dBc and the knee that makes HD5
   −74 dBc at tt, as the first landing's probe had found.
+
+### Fix
+
+Two changes close the row (front_end, schematic). The tables at the end give the figures at every
+corner.
+
+- **Sampling switch turn-off.** The gate discharge path (thick-oxide cascode and the nfet below it) is
+  8 µm in place of 2 µm, and the sample inverter's pfet 4 µm in place of 1 µm, so the gate falls fast
+  through vin + Vth at every input.
+- **Comparator parked while sampling.** A new leaf cell, comparator_input, stands between the top plates
+  and the comparator. While cmp_en is low its vcm switches hold both preamplifier gates at vcm and its
+  transmission gates are open. They close a few gate delays after cmp_en rises at edge 5, one cycle
+  after the sampling instant. At the last decisions the preamplifier is balanced again near the input
+  common mode, so the charge it trades with the array no longer depends on the input. A NAND and a NOR
+  of two delayed copies of cmp_en break before make both ways.
+
+Attempts that failed on the way:
+
+- **Transmission-gate noise at ss_cold.** With a plain pfet_01v8 8/0.15 in the gates, the comparator
+  noise estimate with comparator_input in front (a scratch copy of comparator_noise, .noise estimate,
+  schematic) rose at ss_cold and 1.0 V common mode from 0.179 to 0.268 mV rms. A pfet with its body at
+  vdd is barely on at 1.0 V there. pfet_01v8_lvt 8/0.35 gives 0.191 mV rms.
+- **Boost ratio at ff_hot.** The wide discharge path loads the boosted gate, and the bootstrap bench
+  gave vgs_ratio 0.902 at ff_hot against 0.90. The boost capacitor is now 24 × 24 µm, which gives 0.929
+  (ff_hot) and 0.932 (ff_hot_low), with ron_max 62.7 and 68.5 Ω.
+- **First level lost in the bench.** The first run started with sample high, so the boost capacitors
+  had never been charged and level 0 read 50 LSB off. Sample now starts low for 260 ns.
