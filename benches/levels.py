@@ -33,6 +33,15 @@ def mean_table(fractions, groups):
     return lines, residuals
 
 
+def cubic_harmonics_dbc(fractions, residuals, tone_dbfs=-1.0):
+    """Second and third harmonics of a tone through a cubic fitted to the residuals, in dBc."""
+    amplitude = 10 ** (tone_dbfs / 20)
+    cubic, square, _, _ = np.polyfit(fractions, residuals, 3)
+    fundamental = 512 * amplitude
+    return (20 * np.log10(abs(square) * amplitude ** 2 / 2 / fundamental),
+            20 * np.log10(abs(cubic) * amplitude ** 3 / 4 / fundamental))
+
+
 def main():
     options = arguments()
     fractions = level_fractions()
@@ -48,6 +57,9 @@ def main():
         (run / "levels_mean.txt").write_text("\n".join(lines) + "\n")
         print("\n".join(lines))
         print(f"mean_residual_max_lsb = {np.max(np.abs(residuals)):.3f}")
+        second, third = cubic_harmonics_dbc(fractions, residuals)
+        print(f"mean_cubic_hd2_dbc = {second:.1f}")
+        print(f"mean_cubic_hd3_dbc = {third:.1f}")
     print(f"gain = {gain(groups):.5f}")
     print(f"max_error_lsb = {max_error_lsb(groups, fractions):.3f}")
 

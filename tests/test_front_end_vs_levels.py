@@ -50,3 +50,18 @@ def test_garbled_codes_fail(tmp_path):
     path.write_text("0 635.7 00000111x1\n")
     with pytest.raises(MeasurementError):
         read_codes(path)
+
+
+def test_cubic_fit_of_mean_residuals_gives_known_harmonics():
+    spec = importlib.util.spec_from_file_location("levels_bench", ROOT / "benches" / "levels.py")
+    module = importlib.util.module_from_spec(spec)
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec.loader.exec_module(module)
+    fractions = np.array([(2 * i - 15) / 16 for i in range(16)])
+    amplitude = 10 ** (-1 / 20)
+    second, third = module.cubic_harmonics_dbc(fractions, 0.8 * fractions ** 3 + 0.1 * fractions ** 2)
+    assert third == pytest.approx(20 * np.log10(0.8 * amplitude ** 2 / 4 / 512), abs=0.01)
+    assert second == pytest.approx(20 * np.log10(0.1 * amplitude / 2 / 512), abs=0.01)
+    _, doubled = module.cubic_harmonics_dbc(fractions, -1.6 * fractions ** 3)
+    assert third - doubled == pytest.approx(-6.02, abs=0.01)
