@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -55,7 +56,6 @@ def test_garbled_codes_fail(tmp_path):
 def test_cubic_fit_of_mean_residuals_gives_known_harmonics():
     spec = importlib.util.spec_from_file_location("levels_bench", ROOT / "benches" / "levels.py")
     module = importlib.util.module_from_spec(spec)
-    import sys
     sys.path.insert(0, str(ROOT / "benches"))
     spec.loader.exec_module(module)
     fractions = np.array([(2 * i - 15) / 16 for i in range(16)])
