@@ -17,9 +17,9 @@ Xsw up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 Xdit code3 code2 code1 code0 apply bpd bnd vcm vref vdd vss dither_dac
 
 * COMPARATOR AND CLOCKS
-* The comparator joins the top plates only from cmp_en, after the sampling instant, and rests at vcm
-* while the array samples, so the charge on its inputs no longer follows the input.
-Xcin top_p top_n cmp_p cmp_n cmp_en vcm vdd vss comparator_input
+* The comparator joins the top plates only from cmp_en, one cycle after the sampling instant, and rests
+* at vcm while the array samples, so the charge on its inputs no longer follows the input.
+Xcin top_p top_n cmp_p cmp_n cmp_en sample vcm vdd vss comparator_input
 Xcmp cmp_p cmp_n clk_cmp comp_out vdd vss comparator
 Xclk clk cmp_en clk_int clk_cmp vdd vss clock_buffer
 
