@@ -135,16 +135,16 @@ ff_hot 0.93 LSB, −58.7 and −72.0 dBc (schematic, front_end). Scratch copies,
 
 ### Fix
 
-Two changes close the row (front_end, schematic). The tables at the end give the figures at every
+Two changes close the row (front_end, schematic). The table under Results gives the figures at every
 corner.
 
 - **Sampling switch turn-off.** The gate discharge path (thick-oxide cascode and the nfet below it) is
   8 µm in place of 2 µm, and the sample inverter's pfet 4 µm in place of 1 µm, so the gate falls fast
   through vin + Vth at every input.
 - **Comparator parked while sampling.** A new leaf cell, comparator_input, stands between the top plates
-  and the comparator. While cmp_en is low its vcm switches hold both preamplifier gates at vcm and its
-  transmission gates are open. They close a few gate delays after cmp_en rises at edge 5, one cycle
-  after the sampling instant. At the last decisions the preamplifier is balanced again near the input
+  and the comparator. While the array samples, its vcm switches hold both preamplifier gates at vcm
+  and its transmission gates are open. The vcm switches open when sample falls, and the gates close a
+  few gate delays after cmp_en rises at edge 5, one cycle after the sampling instant. At the last decisions the preamplifier is balanced again near the input
   common mode, so the charge it trades with the array no longer depends on the input. A NAND and a NOR
   of two delayed copies of cmp_en break before make both ways.
 
@@ -157,5 +157,33 @@ Attempts that failed on the way:
 - **Boost ratio at ff_hot.** The wide discharge path loads the boosted gate, and the bootstrap bench
   gave vgs_ratio 0.902 at ff_hot against 0.90. The boost capacitor is now 24 × 24 µm, which gives 0.929
   (ff_hot) and 0.932 (ff_hot_low), with ron_max 62.7 and 68.5 Ω.
+- **Full-scale levels off by 0.9 LSB at ff_hot_low.** The first cut of comparator_input held the
+  preamplifier gates at vcm until edge 5. The row passed (78.1 dBc) but the bow reached 0.82 LSB, all
+  of it at the levels beyond ±448 LSB (front_end at ff, 1.71 V, 85 C, res and cap low). Between the
+  sampling instant and edge 5 a plate held at 1.65 V or 0.15 V leaks through the open gates (the
+  pfet_01v8_lvt has its gate only 60 mV above the plate at 1.71 V) into a preamplifier gate tied to vcm,
+  about 0.1 µA, and the charge is lost. With 22 fF in place of the comparator the ends stayed within
+  0.12 LSB of the line. The vcm switches now open at the sampling instant, so the leaked charge stays
+  on the node that joins at edge 5, and the ends moved back within 0.14 LSB.
 - **First level lost in the bench.** The first run started with sample high, so the boost capacitors
   had never been charged and level 0 read 50 LSB off. Sample now starts low for 260 ns.
+
+### Results
+
+front_end after the fix, schematic, one run a corner (signoff/front_end.toml at the locked corners, the
+crossing corners of signoff/crossings.toml in a scratch copy). The row needs 74 dBc.
+
+| corner | bow (LSB) | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) | front_end.sfdr_dbc |
+|---|---|---|---|---|---|
+| tt | 0.076 | −110.7 | −84.0 | −115.0 | 84.0 |
+| ss_cold | 0.064 | −111.9 | −89.4 | −98.6 | 89.4 |
+| ff_hot | 0.136 | −107.8 | −82.7 | −94.2 | 82.7 |
+| ss_cold_high | 0.084 | −111.5 | −83.0 | −109.1 | 83.0 |
+| ff_hot_low | 0.114 | −108.3 | −85.2 | −96.0 | 85.2 |
+| ss_passives_low | 0.085 | −109.5 | −85.8 | −94.3 | 85.8 |
+| ff_passives_high | 0.105 | −106.5 | −85.6 | −96.9 | 85.6 |
+
+As landed, the same bench gave 60.7 dBc at tt and 58.7 dBc at ff_hot.
+
+The curve's scatter about an 11th-order fit is 0.005 LSB rms at tt (0.016 LSB at most), so the bench
+resolves the sampled charge well within 0.02 LSB at ngspice's default tolerances.
