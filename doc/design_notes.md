@@ -128,8 +128,13 @@ ff_hot 0.93 LSB, −58.7 and −72.0 dBc (schematic, front_end). Scratch copies,
 
 - Most of the bow comes from the sampling switch's turn-off, not from the comparator. Halving the
   switch gained only 3.5 dB, so the channel charge alone is not it. A four times wider gate discharge
-  path gained 18 dB. The slow fall let the share of channel charge that reaches the top plate depend
-  on the input, because the cascode discharges a gate near vin + Vth faster at high inputs.
+  path gained 18 dB. In a scratch run with the waveforms saved (tt, 22 fF in place of the comparator),
+  the 2 µm path took the gate to vin + 0.7 V in 1.46 ns at a 0.15 V input and 0.98 ns at 1.65 V, and
+  the input node behind its 50 Ω dipped by 15 to 49 mV in the same few ns, more at high inputs. The
+  8 µm path takes 0.77 and 0.74 ns. The turn-off of the real cell, with its boost capacitor still on
+  the gate and its bottom plate switch changing over, sets an input-dependent sampled error that a
+  constant-Vgs gate drive does not show. Most likely the bottom-plate nfet turns on before the input
+  nfet has let go, so the input sources a current while the main switch still conducts.
 - The preamplifier's gate and Miller charge gives the rest, HD3 −71 dBc and the knee that makes HD5
   −74 dBc at tt, as the first landing's probe had found.
 
