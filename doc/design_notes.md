@@ -192,3 +192,20 @@ As landed, the same bench gave 60.7 dBc at tt and 58.7 dBc at ff_hot.
 
 The curve's scatter about an 11th-order fit is 0.005 LSB rms at tt (0.016 LSB at most), so the bench
 resolves the sampled charge well within 0.02 LSB at ngspice's default tolerances.
+
+### Checks after the fix
+
+Block figures on the schematic. The comparator cell itself did not change, so comparator_noise and
+comparator_decision give the figures they gave before. The noise with comparator_input in front comes
+from a scratch copy of comparator_noise whose preamplifier sees the top-plate capacitance through the
+closed gates (a .noise estimate, worst common mode of 0.8, 0.9 and 1.0 V).
+
+| corner | bootstrap ron_max (Ω) | bootstrap vgs_ratio | comparator_input ron_max (Ω) | noise with the gates (mV rms) |
+|---|---|---|---|---|
+| tt | 57.6 | 0.952 | 962 | 0.245 |
+| ss_cold | 56.3 | 0.960 | 2143 | 0.193 |
+| ff_hot | 62.7 | 0.929 | 719 | 0.307 |
+| ss_cold_high | 49.3 | 0.959 | 1176 | 0.176 |
+| ff_hot_low | 68.5 | 0.932 | 883 | 0.325 |
+| ss_passives_low | 57.2 | 0.949 | 2143 | 0.234 |
+| ff_passives_high | 62.0 | 0.943 | 719 | 0.253 |
