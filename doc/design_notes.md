@@ -209,3 +209,19 @@ closed gates (a .noise estimate, worst common mode of 0.8, 0.9 and 1.0 V).
 | ff_hot_low | 68.5 | 0.932 | 883 | 0.325 |
 | ss_passives_low | 57.2 | 0.949 | 2143 | 0.234 |
 | ff_passives_high | 62.0 | 0.943 | 719 | 0.253 |
+
+### Mean codes after the fix
+
+`make levels-mean CORNER=tt` on the final circuit (schematic, dither on, 12 conversions a level after
+one discarded, 29 minutes) gave residuals about the best line within ±0.145 LSB, against 0.658 LSB as
+landed. A cubic fit of the residuals puts HD3 at −94 dBc and HD2 at −78.6 dBc for a −1 dBFS tone
+(−62.3 and −70.3 dBc as landed). The HD2 is the dither sampling term described above. The worst code of
+the 192 lies 0.67 LSB from the end-point line, within the levels row's 2 LSB. The front_end curve of the
+same circuit reproduces the mean codes within 0.136 LSB, and within 0.054 LSB with each level's dither
+codes.
+
+The same run at ff_hot (a copy of signoff/front_end.toml, same bench and codes) gave residuals within
+±0.392 LSB, the largest at level 0, with a cubic-fit HD3 of −86 dBc and HD2 of −71.6 dBc, and the worst
+code 1.25 LSB from the end-point line. The plain front_end curve misses level 0 by 0.455 LSB, and with
+each level's dither codes every level lies within 0.069 LSB, so these residuals are the dither sampling
+term and not the front end.
