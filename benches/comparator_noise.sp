@@ -19,6 +19,8 @@ lsupply supply_l vdd 1n
 cdecouple vdd 0 100p
 
 * PREAMPLIFIER WITH THE LATCH IN RESET
+* The array reaches the preamplifier through comparator_input's closed gates, as at every decision,
+* so their resistance noise counts. vcm comes from the ladder's tap through its 25 kohm.
 * The source resistors are noiseless here. Their noise on the top plates is the sampled kT/C,
 * which is budgeted apart from the comparator.
 vinp_src inp_src 0 {vcm_in} ac 1
@@ -28,7 +30,11 @@ rinn inn_src inn 50 noisy=0
 ctop_p inp 0 4.7p
 ctop_n inn 0 4.7p
 vclock_reset clk_reset 0 0
-xdut inp inn clk_reset out vdd 0 comparator
+vvcm vcm_src 0 {vref/2}
+rvcm vcm_src vcm 25k
+vsample sample 0 0
+xgates inp inn gate_in_p gate_in_n vdd sample vcm vdd 0 comparator_input
+xdut gate_in_p gate_in_n clk_reset out vdd 0 comparator
 
 * LATCH INPUT PAIR IN THE INTEGRATION PHASE
 vgate_p gate_p 0 1.3 ac 1

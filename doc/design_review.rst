@@ -93,3 +93,71 @@ that fails, its severity, what we changed, and the run or test that now covers i
      - rows comparator_noise_common_mode, comparator_errors, levels_common_mode (0.8 and 1.0 V at every
        corner), sampling_switch_resistance and sampling_switch_drive over 0.05 to 1.75 V, and the same
        block rows at the crossings in signoff/crossings.toml.
+
+Review after the first landing
+------------------------------
+
+The first landing's netlists, benches and 16-level runs were read, and the levels bench was run again
+with 12 conversions a level at tt and ff_hot. A second reading of the changed plan added M1 to M5.
+L4 and M4 concern planted faults that come with the model and the logic's fault entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The mean codes of 12 conversions a level lie on an odd bow of about ±0.6 LSB, so the third
+       harmonic of a -1 dBFS tone reaches -62 dBc at tt and -59 dBc at ff_hot while the levels row
+       passes.
+     - high
+     - A front_end bench resolves the sampled charge at 33 levels. The sampling switch's gate now
+       falls fast through its turn-off at every input, and comparator_input parks the preamplifier at
+       vcm while the top plates sample.
+     - row front_end_sfdr at every corner and at the four crossings; the levels-mean make target.
+   * - L2
+     - The spectral rows ran the model with nominal parameters only, so array mismatch was never
+       tested against SFDR and the small-tone spur.
+     - medium
+     - Two locked rows, sfdr_mismatch and small_tone_spur_mismatch, over 10 fixed-seed samples.
+     - Not built yet: both rows need the model and stand in signoff/pending.
+   * - L3
+     - The comparator's offset was never measured, and the model needs it.
+     - medium
+     - comparator_offset finds the decision threshold by bisection over 30 fixed-seed samples.
+     - row comparator_offset (mean ± 3 sigma within ±15 mV).
+   * - M1
+     - cdac_dnl stepped each side alone and read one top plate, so coupling from one side's bottom
+       plates to the other side's top plate read as zero.
+     - high
+     - Each bit moves as in the converter, bp up and bn down together, and the differential top-plate
+       move is read.
+     - cdac_dnl on the extracted array (row cdac_dnl_mid, and cdac_dnl_nominal in signoff/cdac.toml).
+       1 fF from bp8 to top_n moves the figure by -0.054 LSB in a scratch run.
+   * - M2
+     - Model agreement on single codes cannot see a bow under 1 LSB, and a front-end bench that read
+       the residue in another comparator state could return a flat curve.
+     - high
+     - The front_end curve was checked once against the transistors' 12-conversion mean codes at tt and
+       ff_hot, with each conversion's own dither code.
+     - doc/design_notes.md (front end, check against the transistors) and `make levels-mean`.
+   * - M3
+     - A fix that cancels only the cubic part of the bow can leave the fifth harmonic at the 68 dBc limit.
+     - medium
+     - The row bounds the largest harmonic of the curve, not the third alone.
+     - front_end.sfdr_dbc and the tests of measure/front_end.py.
+   * - M4
+     - A fault planted in the CDAC's generator never reaches an extracted weight.
+     - medium
+     - The fault that must move a model figure is planted in a block that stays schematic.
+     - Comes with the model; listed in signoff/pending.
+   * - M5
+     - The CI count left out the model's samples, the fault reruns, the front_end and offset runs and a
+       second drawn configuration.
+     - medium
+     - The configurations run side by side; long records stay out of sample runs and fault reruns.
+     - CI wall time in the README.

@@ -259,3 +259,156 @@ The clip was timed afterwards.
 - **Via enclosures.** The first DRC run (`signoff run signoff/cdac.toml --only drc`) found m1 short
   of via1 at the trunk ends and m2 short of via2 at the dummies' drops. Both now reach 0.1 µm past
   their vias.
+
+
+## Front end
+
+The front_end bench (benches/front_end.sp, made by scripts/gen_front_end.py) drives frisar_core with
+the converter's own timing and no logic. Each of 33 levels (j/16 of full scale, j = −16 … 16) is
+sampled through the bootstrap switches, the level's odd code nearest the input is applied bit by bit at
+the converter's edges, and the top-plate differential is averaged over 25 to 30 ns after the edge of
+cycle 14, just before the last decision starts. Code plus residue is the sampled input in LSB.
+measure/front_end.py takes the bow against the end-point line, and passes a −1 dBFS sine through a
+cubic spline of the curve for the harmonics. One corner takes about 3.5 CPU minutes.
+
+### Check against the transistors
+
+The levels-mean run (`make levels-mean CORNER=tt`, levels bench with 12 conversions a level after one
+discarded, schematic, dither on, about 29 minutes) gave the same mean codes as the first landing's run.
+Its residuals about the best line were compared with the front_end curve of the same circuit at the 16
+levels (schematic, run front_end at tt and ff_hot before any change).
+
+| level | tt transistors | tt curve | tt curve with dither codes | ff_hot transistors | ff_hot curve | ff_hot curve with dither codes |
+|---|---|---|---|---|---|---|
+| 0 | +0.11 | +0.50 | +0.14 | +0.55 | +0.66 | +0.61 |
+| 4 | −0.17 | −0.42 | −0.23 | −0.51 | −0.53 | −0.50 |
+| 9 | +0.66 | +0.39 | +0.68 | +0.64 | +0.49 | +0.59 |
+| 15 | −0.65 | −0.51 | −0.71 | −0.67 | −0.67 | −0.62 |
+| largest difference, 16 levels | | 0.39 | 0.066 | | 0.15 | 0.063 |
+
+- **The plain curve missed at tt by 0.39 LSB (level 0) and 0.26 LSB (level 9).** The cause is the
+  dither term. The 12 dither codes of a level do not average to 7.5, and the quantiser rounds each
+  dithered sample, so a mean code carries up to a few tenths of an LSB that the curve does not. The
+  LFSR sequence is fixed, so scripts/front_end_vs_levels.py gives every kept conversion its own code
+  (conversion index from codes.txt, tests/lfsr_model.py), quantises curve plus dither offset, and fits
+  the quantiser's gain and offset once a corner. The curve then reproduces every level within
+  0.066 LSB at tt and 0.063 LSB at ff_hot, one code in 12 conversions. The HD2 of −70 dBc in the
+  transistors' residuals is this sampling term. The curve itself is odd, with HD2 under −100 dBc.
+- The ff_hot comparison used the published ff_hot residuals with the tt run's conversion instants and
+  dither codes, which are the same at every corner. No levels-mean run was made at ff_hot on this
+  circuit.
+- A decision threshold that depends on the decision before, the preamplifier's state at the read and
+  the dither plates' own charge were not needed to explain any level.
+
+### Causes
+
+The curve of the first landing at tt gave a bow of 0.74 LSB, HD3 −60.7 dBc and HD5 −73.2 dBc; at
+ff_hot 0.93 LSB, −58.7 and −72.0 dBc (schematic, front_end). Scratch copies, not committed, split it:
+
+| tt, schematic | bow (LSB) | HD3 (dBc) | HD5 (dBc) |
+|---|---|---|---|
+| as landed | 0.74 | −60.7 | −73.2 |
+| comparator replaced by 22 fF a side | 0.61 | −64.1 | −114 |
+| 22 fF, sampling switch 8 µm in place of 16 µm | 0.52 | −67.6 | −89.5 |
+| 22 fF, gate discharge path 8 µm in place of 2 µm | 0.12 | −82.5 | −114 |
+| comparator, gate discharge path 8 µm | 0.27 | −71.3 | −73.8 |
+
+- Most of the bow comes from the sampling switch's turn-off, not from the comparator. Halving the
+  switch gained only 3.5 dB, so the channel charge alone is not it. A four times wider gate discharge
+  path gained 18 dB. In a scratch run with the waveforms saved (tt, 22 fF in place of the comparator),
+  the 2 µm path took the gate to vin + 0.7 V in 1.46 ns at a 0.15 V input and 0.98 ns at 1.65 V, and
+  the input node behind its 50 Ω dipped by 15 to 49 mV in the same few ns, more at high inputs. The
+  8 µm path takes 0.77 and 0.74 ns. The turn-off of the real cell, with its boost capacitor still on
+  the gate and its bottom plate switch changing over, sets an input-dependent sampled error that a
+  constant-Vgs gate drive does not show. Most likely the bottom-plate nfet turns on before the input
+  nfet has let go, so the input sources a current while the main switch still conducts.
+- The preamplifier's gate and Miller charge gives the rest, HD3 −71 dBc and the knee that makes HD5
+  −74 dBc at tt, as the first landing's probe had found.
+
+### Fix
+
+Two changes close the row (front_end, schematic). The table under Results gives the figures at every
+corner.
+
+- **Sampling switch turn-off.** The gate discharge path (thick-oxide cascode and the nfet below it) is
+  8 µm in place of 2 µm, and the sample inverter's pfet 4 µm in place of 1 µm, so the gate falls fast
+  through vin + Vth at every input.
+- **Comparator parked while sampling.** A new leaf cell, comparator_input, stands between the top plates
+  and the comparator. While the array samples, its vcm switches hold both preamplifier gates at vcm
+  and its transmission gates are open. The vcm switches open when sample falls, and the gates close a
+  few gate delays after cmp_en rises at edge 5, one cycle after the sampling instant. At the last decisions the preamplifier is balanced again near the input
+  common mode, so the charge it trades with the array no longer depends on the input. A NAND and a NOR
+  of two delayed copies of cmp_en break before make both ways.
+
+Attempts that failed on the way:
+
+- **Transmission-gate noise at ss_cold.** With a plain pfet_01v8 8/0.15 in the gates, the comparator
+  noise estimate with comparator_input in front (a scratch copy of comparator_noise, .noise estimate,
+  schematic) rose at ss_cold and 1.0 V common mode from 0.179 to 0.268 mV rms. A pfet with its body at
+  vdd is barely on at 1.0 V there. pfet_01v8_lvt 8/0.35 gives 0.191 mV rms.
+- **Boost ratio at ff_hot.** The wide discharge path loads the boosted gate, and the bootstrap bench
+  gave vgs_ratio 0.902 at ff_hot against 0.90. The boost capacitor is now 24 × 24 µm, which gives 0.929
+  (ff_hot) and 0.932 (ff_hot_low), with ron_max 62.7 and 68.5 Ω.
+- **Full-scale levels off by 0.9 LSB at ff_hot_low.** The first cut of comparator_input held the
+  preamplifier gates at vcm until edge 5. The row passed (78.1 dBc) but the bow reached 0.82 LSB, all
+  of it at the levels beyond ±448 LSB (front_end at ff, 1.71 V, 85 C, res and cap low). Between the
+  sampling instant and edge 5 a plate held at 1.65 V or 0.15 V leaks through the open gates (the
+  pfet_01v8_lvt has its gate only 60 mV above the plate at 1.71 V) into a preamplifier gate tied to vcm,
+  about 0.1 µA, and the charge is lost. With 22 fF in place of the comparator the ends stayed within
+  0.12 LSB of the line. The vcm switches now open at the sampling instant, so the leaked charge stays
+  on the node that joins at edge 5, and the ends moved back within 0.14 LSB.
+- **First level lost in the bench.** The first run started with sample high, so the boost capacitors
+  had never been charged and level 0 read 50 LSB off. Sample now starts low for 260 ns.
+
+### Results
+
+front_end after the fix, schematic, one run a corner (signoff/front_end.toml at the locked corners, the
+crossing corners of signoff/crossings.toml in a scratch copy). The row needs 74 dBc.
+
+| corner | bow (LSB) | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) | front_end.sfdr_dbc |
+|---|---|---|---|---|---|
+| tt | 0.076 | −110.7 | −84.0 | −115.0 | 84.0 |
+| ss_cold | 0.064 | −111.9 | −89.4 | −98.6 | 89.4 |
+| ff_hot | 0.136 | −107.8 | −82.7 | −94.2 | 82.7 |
+| ss_cold_high | 0.084 | −111.5 | −83.0 | −109.1 | 83.0 |
+| ff_hot_low | 0.114 | −108.3 | −85.2 | −96.0 | 85.2 |
+| ss_passives_low | 0.085 | −109.5 | −85.8 | −94.3 | 85.8 |
+| ff_passives_high | 0.105 | −106.5 | −85.6 | −96.9 | 85.6 |
+
+As landed, the same bench gave 60.7 dBc at tt and 58.7 dBc at ff_hot.
+
+The curve's scatter about an 11th-order fit is 0.005 LSB rms at tt (0.016 LSB at most), so the bench
+resolves the sampled charge well within 0.02 LSB at ngspice's default tolerances.
+
+### Checks after the fix
+
+Block figures on the schematic. The comparator cell itself did not change, so comparator_noise and
+comparator_decision give the figures they gave before. The noise with comparator_input in front comes
+from a scratch copy of comparator_noise whose preamplifier sees the top-plate capacitance through the
+closed gates (a .noise estimate, worst common mode of 0.8, 0.9 and 1.0 V).
+
+| corner | bootstrap ron_max (Ω) | bootstrap vgs_ratio | comparator_input ron_max (Ω) | noise with the gates (mV rms) |
+|---|---|---|---|---|
+| tt | 57.6 | 0.952 | 962 | 0.245 |
+| ss_cold | 56.3 | 0.960 | 2143 | 0.193 |
+| ff_hot | 62.7 | 0.929 | 719 | 0.307 |
+| ss_cold_high | 49.3 | 0.959 | 1176 | 0.176 |
+| ff_hot_low | 68.5 | 0.932 | 883 | 0.325 |
+| ss_passives_low | 57.2 | 0.949 | 2143 | 0.234 |
+| ff_passives_high | 62.0 | 0.943 | 719 | 0.253 |
+
+### Mean codes after the fix
+
+`make levels-mean CORNER=tt` on the final circuit (schematic, dither on, 12 conversions a level after
+one discarded, 29 minutes) gave residuals about the best line within ±0.145 LSB, against 0.658 LSB as
+landed. A cubic fit of the residuals puts HD3 at −94 dBc and HD2 at −78.6 dBc for a −1 dBFS tone
+(−62.3 and −70.3 dBc as landed). The HD2 is the dither sampling term described above. The worst code of
+the 192 lies 0.67 LSB from the end-point line, within the levels row's 2 LSB. The front_end curve of the
+same circuit reproduces the mean codes within 0.136 LSB, and within 0.054 LSB with each level's dither
+codes.
+
+The same run at ff_hot (a copy of signoff/front_end.toml, same bench and codes) gave residuals within
+±0.392 LSB, the largest at level 0, with a cubic-fit HD3 of −86 dBc and HD2 of −71.6 dBc, and the worst
+code 1.25 LSB from the end-point line. The plain front_end curve misses level 0 by 0.455 LSB, and with
+each level's dither codes every level lies within 0.069 LSB, so these residuals are the dither sampling
+term and not the front end.
