@@ -82,7 +82,7 @@ sampled through the bootstrap switches, the level's odd code nearest the input i
 the converter's edges, and the top-plate differential is averaged over 25 to 30 ns after the edge of
 cycle 14, just before the last decision starts. Code plus residue is the sampled input in LSB.
 measure/front_end.py takes the bow against the end-point line, and passes a −1 dBFS sine through a
-cubic spline of the curve for the harmonics. One corner takes about 3.5 CPU minutes.
+cubic spline of the curve for the harmonics. One corner takes about 4 minutes on one thread.
 
 ### Check against the transistors
 
