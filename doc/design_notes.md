@@ -107,9 +107,9 @@ levels (schematic, run front_end at tt and ff_hot before any change).
   the quantiser's gain and offset once a corner. The curve then reproduces every level within
   0.066 LSB at tt and 0.063 LSB at ff_hot, one code in 12 conversions. The HD2 of −70 dBc in the
   transistors' residuals is this sampling term. The curve itself is odd, with HD2 under −100 dBc.
-- The ff_hot comparison used the published ff_hot residuals with the tt run's conversion instants and
-  dither codes, which are the same at every corner. No levels-mean run was made at ff_hot on this
-  circuit.
+- The ff_hot comparison used the first landing's ff_hot residuals of the same 12-conversion run, with
+  the tt run's conversion instants and dither codes, which are the same at every corner. No
+  levels-mean run was made at ff_hot on the circuit as landed.
 - A decision threshold that depends on the decision before, the preamplifier's state at the read and
   the dither plates' own charge were not needed to explain any level.
 
@@ -121,10 +121,10 @@ ff_hot 0.93 LSB, −58.7 and −72.0 dBc (schematic, front_end). Scratch copies,
 | tt, schematic | bow (LSB) | HD3 (dBc) | HD5 (dBc) |
 |---|---|---|---|
 | as landed | 0.74 | −60.7 | −73.2 |
-| comparator replaced by 22 fF a side | 0.61 | −64.1 | −114 |
+| comparator replaced by 22 fF a side, 2 µm discharge path | 0.61 | −64.1 | −114 |
 | 22 fF, sampling switch 8 µm in place of 16 µm | 0.52 | −67.6 | −89.5 |
 | 22 fF, gate discharge path 8 µm in place of 2 µm | 0.12 | −82.5 | −114 |
-| comparator, gate discharge path 8 µm | 0.27 | −71.3 | −73.8 |
+| comparator on the top plates, gate discharge path 8 µm | 0.27 | −71.3 | −73.8 |
 
 - Most of the bow comes from the sampling switch's turn-off, not from the comparator. Halving the
   switch gained only 3.5 dB, so the channel charge alone is not it. A four times wider gate discharge
@@ -149,9 +149,10 @@ corner.
 - **Comparator parked while sampling.** A new leaf cell, comparator_input, stands between the top plates
   and the comparator. While the array samples, its vcm switches hold both preamplifier gates at vcm
   and its transmission gates are open. The vcm switches open when sample falls, and the gates close a
-  few gate delays after cmp_en rises at edge 5, one cycle after the sampling instant. At the last decisions the preamplifier is balanced again near the input
-  common mode, so the charge it trades with the array no longer depends on the input. A NAND and a NOR
-  of two delayed copies of cmp_en break before make both ways.
+  few gate delays after cmp_en rises at edge 5, one cycle after the sampling instant. At the last
+  decisions the preamplifier is balanced again near the input common mode, so the charge it trades
+  with the array no longer depends on the input. A NAND and a NOR of two delayed copies of cmp_en
+  break before make both ways.
 
 Attempts that failed on the way:
 
@@ -225,3 +226,18 @@ The same run at ff_hot (a copy of signoff/front_end.toml, same bench and codes) 
 code 1.25 LSB from the end-point line. The plain front_end curve misses level 0 by 0.455 LSB, and with
 each level's dither codes every level lies within 0.069 LSB, so these residuals are the dither sampling
 term and not the front end.
+
+### Whole converter after the fix
+
+Whole-converter runs on the schematic with comparator_input in place (scratch copies of the
+configurations that list it, same benches). The limit is 2 LSB in each.
+
+| corner | levels, max_error_lsb | levels_cm at 0.8 V | levels_cm at 1.0 V |
+|---|---|---|---|
+| tt | LEVELS_TT | 0.667 | 0.667 |
+| ss_cold | 1.000 | 0.867 | 0.867 |
+| ff_hot | LEVELS_FF | 0.800 | 0.800 |
+
+At the crossing corners levels_cm at 0.9 V gave 0.867 (ss_cold_high), 0.800 (ff_hot_low), 0.800
+(ss_passives_low) and 0.133 LSB (ff_passives_high). The levels-mean runs above hold their 192 codes
+within 0.67 LSB (tt) and 1.25 LSB (ff_hot) of the end-point line.
