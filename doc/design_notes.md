@@ -234,9 +234,9 @@ configurations that list it, same benches). The limit is 2 LSB in each.
 
 | corner | levels, max_error_lsb | levels_cm at 0.8 V | levels_cm at 1.0 V |
 |---|---|---|---|
-| tt | LEVELS_TT | 0.667 | 0.667 |
+| tt | 0.667 | 0.667 | 0.667 |
 | ss_cold | 1.000 | 0.867 | 0.867 |
-| ff_hot | LEVELS_FF | 0.800 | 0.800 |
+| ff_hot | 1.400 | 0.800 | 0.800 |
 
 At the crossing corners levels_cm at 0.9 V gave 0.867 (ss_cold_high), 0.800 (ff_hot_low), 0.800
 (ss_passives_low) and 0.133 LSB (ff_passives_high). The levels-mean runs above hold their 192 codes
