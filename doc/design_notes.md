@@ -241,3 +241,9 @@ configurations that list it, same benches). The limit is 2 LSB in each.
 At the crossing corners levels_cm at 0.9 V gave 0.867 (ss_cold_high), 0.800 (ff_hot_low), 0.800
 (ss_passives_low) and 0.133 LSB (ff_passives_high). The levels-mean runs above hold their 192 codes
 within 0.67 LSB (tt) and 1.25 LSB (ff_hot) of the end-point line.
+
+### Planted fault
+
+tests/cases/slow_gate_discharge.patch draws the gate discharge path at 2 µm again. A patched copy gave
+front_end.sfdr_dbc = 61.9 dBc at tt (bow 0.76 LSB, schematic), so front_end_sfdr catches it. The model
+takes the same curve, so the fault also moves its SFDR.
