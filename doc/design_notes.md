@@ -246,4 +246,4 @@ within 0.67 LSB (tt) and 1.25 LSB (ff_hot) of the end-point line.
 
 tests/cases/slow_gate_discharge.patch draws the gate discharge path at 2 µm again. A patched copy gave
 front_end.sfdr_dbc = 61.9 dBc at tt (bow 0.76 LSB, schematic), so front_end_sfdr catches it. The model
-takes the same curve, so the fault also moves its SFDR.
+will take the same curve, so once it exists the fault moves its SFDR as well.
