@@ -51,6 +51,8 @@ XCsnvdd4 snvdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Cwtp top_p vss 5f
 Cwtn top_n vss 5f
 Cwcp top_p top_n 1f
+Cwip cmp_p vss 3f
+Cwin cmp_n vss 3f
 Cwb8p bp8 vss 5f
 Cwb8n bn8 vss 5f
 Cwb7p bp7 vss 5f

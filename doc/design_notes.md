@@ -363,7 +363,7 @@ Attempts that failed on the way:
 
 ### Results
 
-front_end after the fix, schematic, one run a corner (signoff/front_end.toml at the locked corners, the
+front_end after the fix, schematic, one run a corner (a configuration of the locked corners, and the
 crossing corners of signoff/crossings.toml in a scratch copy). The row needs 74 dBc.
 
 | corner | bow (LSB) | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) | front_end.sfdr_dbc |
@@ -408,7 +408,7 @@ the 192 lies 0.67 LSB from the end-point line, within the levels row's 2 LSB. Th
 same circuit reproduces the mean codes within 0.136 LSB, and within 0.054 LSB with each level's dither
 codes.
 
-The same run at ff_hot (a copy of signoff/front_end.toml, same bench and codes) gave residuals within
+The same run at ff_hot (the levels_mean bench, same codes) gave residuals within
 ±0.392 LSB, the largest at level 0, with a cubic-fit HD3 of −86 dBc and HD2 of −71.6 dBc, and the worst
 code 1.25 LSB from the end-point line. The plain front_end curve misses level 0 by 0.455 LSB, and with
 each level's dither codes every level lies within 0.069 LSB, so these residuals are the dither sampling
