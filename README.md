@@ -33,7 +33,7 @@ resistor from vdd, so no stability or start-up row applies. A change that adds e
 
 Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on signoff/frisar.toml,
 signoff/cdac.toml and signoff/crossings.toml). The CDAC is its extracted layout in every bench of
-signoff/frisar.toml, and every other block is its schematic. The locked corners are tt (1.8 V, 27 C),
+signoff/frisar.toml and signoff/crossings.toml, and every other block is its schematic. The locked corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst
 corner is given.
 
@@ -76,8 +76,8 @@ within ±0.15 LSB of their best line at tt. doc/design_notes.md has the causes a
 signoff/crossings.toml runs the blocks' shortest benches, front_end and levels_common_mode's bench at
 0.9 V at four crossings of the specification's ranges: ss at 1.89 V and -40 C, ff at 1.71 V and 85 C,
 and each process corner with the passives of the other side. All its rows are met. The worst are
-0.8 LSB for the levels, 80.0 dBc for front_end_sfdr, 0.32 mV rms of comparator noise and 68 Ω of
-switch resistance.
+0.53 LSB for the levels, 79.3 dBc for front_end_sfdr (ss at 1.89 V and -40 C), 0.32 mV rms of
+comparator noise and 68 Ω of switch resistance.
 
 The comparator noise is an estimate from two .noise runs, because ngspice has no periodic noise
 analysis. The core draws 59.2 µW from vdd and 28.8 µW from vref at tt (power bench, 8 conversions).
@@ -127,9 +127,9 @@ missing, runs `make check` and prints signoff/pending.
 verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict of
 signoff/frisar.toml is SIGNOFF OPEN. signoff/cdac.toml and signoff/crossings.toml end SIGNOFF PASS.
 
-The three configurations run side by side. `.ci/run` took 23 minutes of wall time on 8 cores in a
-clean clone. The levels bench takes 11.7 to 12.3 CPU minutes a corner on the extracted array, more
-than the 6 minutes aimed at (see doc/design_notes.md and signoff/pending).
+The three configurations run side by side. `.ci/run` took 23 and 24 minutes of wall time on 8 cores
+in two clean-clone runs. The levels bench takes 11.7 to 12.6 CPU minutes a corner on the extracted
+array, more than the 6 minutes aimed at (see doc/design_notes.md and signoff/pending).
 
 ## Files
 
