@@ -1,20 +1,14 @@
-import importlib.util
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.levels import MeasurementError, read_codes
-
-ROOT = Path(__file__).resolve().parents[1]
+from tests import ROOT, load_file
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("front_end_vs_levels", ROOT / "scripts" / "front_end_vs_levels.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_file("scripts/front_end_vs_levels.py")
 
 
 def test_dither_code_moves_the_sample_by_a_sixteenth_with_sign():
@@ -54,10 +48,8 @@ def test_garbled_codes_fail(tmp_path):
 
 
 def test_cubic_fit_of_mean_residuals_gives_known_harmonics():
-    spec = importlib.util.spec_from_file_location("levels_bench", ROOT / "benches" / "levels.py")
-    module = importlib.util.module_from_spec(spec)
     sys.path.insert(0, str(ROOT / "benches"))
-    spec.loader.exec_module(module)
+    module = load_file("benches/levels.py", "levels_bench")
     fractions = np.array([(2 * i - 15) / 16 for i in range(16)])
     amplitude = 10 ** (-1 / 20)
     second, third = module.cubic_harmonics_dbc(fractions, 0.8 * fractions ** 3 + 0.1 * fractions ** 2)

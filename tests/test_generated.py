@@ -1,14 +1,8 @@
-import importlib.util
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[1]
+from tests import ROOT, load_file
 
 
 def load_generator():
-    spec = importlib.util.spec_from_file_location("gen_cdac", ROOT / "scripts" / "gen_cdac.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_file("scripts/gen_cdac.py")
 
 
 def test_committed_array_matches_its_generator():
@@ -31,7 +25,5 @@ def test_array_has_512_units_a_side_each_its_own_instance():
 
 
 def test_committed_front_end_deck_matches_its_generator():
-    spec = importlib.util.spec_from_file_location("gen_front_end", ROOT / "scripts" / "gen_front_end.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_file("scripts/gen_front_end.py")
     assert (ROOT / "benches" / "front_end.sp").read_text() == module.deck()
