@@ -86,6 +86,25 @@ let settle_err_mv = 1000*settle_err
 let return_mv = 1000*return_max
 echo "settle_err_mv = $&settle_err_mv"
 echo "return_mv = $&return_mv"
+
+* PLATES AT THE DECISION INSTANTS
+* Mean of each plate over the ten decisions of its conversion, read by the model bench
+let n = 0
+while n < 16
+  let sum_p = 0
+  let sum_n = 0
+  let m = 0
+  while m < 10
+    let index = floor((n*1u + 344n + m*62.5n)/step + 0.5)
+    let sum_p = sum_p + v(ditp)[index]
+    let sum_n = sum_n + v(ditn)[index]
+    let m = m + 1
+  end
+  let plate_p = sum_p/10
+  let plate_n = sum_n/10
+  echo "dither_plate $&n $&plate_p $&plate_n"
+  let n = n + 1
+end
 .endc
 
 .end

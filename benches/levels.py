@@ -9,8 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from converter import convert_levels  # noqa: E402
-from measure.levels import gain, level_fractions, max_error_lsb  # noqa: E402
+from blocks import parameters  # noqa: E402
+from converter import CONVERSION_NS, START_NS, convert_levels  # noqa: E402
+from measure.levels import (MeasurementError, gain, group_by_level, largest_difference,  # noqa: E402
+                            level_fractions, level_inputs_lsb, max_error_lsb, read_codes)
+from model.run import run_model, write_parameters  # noqa: E402
 
 
 def arguments():
@@ -19,6 +22,7 @@ def arguments():
     parser.add_argument("--discard", type=int, default=2)
     parser.add_argument("--means", action="store_true",
                         help="also write each level's mean code and its residual about the best line")
+    parser.add_argument("--no-model", action="store_true", help="transistors only")
     return parser.parse_args()
 
 
@@ -62,6 +66,36 @@ def main():
         print(f"mean_cubic_hd3_dbc = {third:.1f}")
     print(f"gain = {gain(groups):.5f}")
     print(f"max_error_lsb = {max_error_lsb(groups, fractions):.3f}")
+    if not options.no_model:
+        compare_model(run, fractions, groups, options)
+
+
+def compare_model(run, fractions, groups, options):
+    """The model with its noise off, on the same conversions and LFSR sequence, against every kept code."""
+    level_ns = (options.per_level + options.discard) * CONVERSION_NS
+    try:
+        rows = read_codes(run / "codes.txt")
+        inputs = level_inputs_lsb(rows, fractions, START_NS, level_ns)
+        params = write_parameters(run / "model_parameters.txt", parameters(noise=False))
+        codes = run_model(run / "model", inputs, params, noise=False)
+        model_rows = [(index, time_ns, int(code)) for (index, time_ns, _), code in zip(rows, codes)]
+        model_groups = group_by_level(model_rows, START_NS, level_ns, options.per_level, options.discard,
+                                      count=len(fractions))
+    except (MeasurementError, OSError) as error:
+        raise SystemExit(f"levels: model: {error}")
+    table = ["level  fraction  model codes"]
+    for index, (fraction, codes) in enumerate(zip(fractions, model_groups)):
+        table.append(f"{index:5d}  {fraction:+.4f}  {' '.join(f'{c:4d}' for c in codes)}")
+    (run / "levels_model.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+    if options.means:
+        lines, _ = mean_table(fractions, model_groups)
+        (run / "levels_model_mean.txt").write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        difference = [np.mean(a) - np.mean(b) for a, b in zip(groups, model_groups)]
+        print("mean code, transistors less model: " + " ".join(f"{d:+.3f}" for d in difference))
+        print(f"mean_model_difference_lsb = {np.max(np.abs(difference)):.3f}")
+    print(f"model_error_lsb = {largest_difference(groups, model_groups)}")
 
 
 if __name__ == "__main__":

@@ -82,3 +82,21 @@ def gain(groups, fractions=None):
     """End-point slope against the ideal, 1.0 for a converter without gain error."""
     _, slope = end_point_errors(groups, fractions)
     return float(slope / (FULL_SCALE_CODES / 2))
+
+
+def level_inputs_lsb(rows, fractions, start_ns, period_ns):
+    """Differential input of every converted row in LSB, from the level applied at its sampling instant."""
+    inputs = []
+    for expected, (index, time_ns, _) in enumerate(rows):
+        if index != expected:
+            raise MeasurementError(f"conversion {expected} is missing from the codes")
+        level = min(max(int(np.floor((time_ns - start_ns) / period_ns)), 0), len(fractions) - 1)
+        inputs.append(fractions[level] * FULL_SCALE_CODES / 2)
+    return np.array(inputs)
+
+
+def largest_difference(groups, other_groups):
+    """Largest code difference between two runs of the same levels and conversions."""
+    if len(groups) != len(other_groups) or any(len(a) != len(b) for a, b in zip(groups, other_groups)):
+        raise MeasurementError("the two runs do not hold the same conversions")
+    return int(max(np.max(np.abs(np.subtract(a, b))) for a, b in zip(groups, other_groups)))

@@ -114,7 +114,7 @@ def deck():
         ".control",
         "set num_threads=1",
         "save xcore.top_p xcore.top_n",
-        f"tran 1n {stop_ns:.1f}n",
+        f"tran 5n {stop_ns:.1f}n",
         "let vd = v(xcore.top_p) - v(xcore.top_n)",
         "wrdata front_end_wave.txt vd",
         ".endc",

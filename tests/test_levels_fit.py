@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure.levels import (MeasurementError, end_point_errors, gain, group_by_level,
-                            level_fractions, max_error_lsb, read_codes)
+                            largest_difference, level_fractions, level_inputs_lsb, max_error_lsb,
+                            read_codes)
 
 
 def ideal_groups(per_level=2):
@@ -96,3 +97,22 @@ def test_garbled_or_empty_code_file_fails(tmp_path, text):
 def test_missing_code_file_fails(tmp_path):
     with pytest.raises(OSError):
         read_codes(tmp_path / "absent.txt")
+
+
+# MODEL COMPARISON
+def test_level_inputs_follow_the_sampling_instants():
+    rows = [(0, 100.0, 0), (1, 1100.0, 0), (2, 2100.0, 0), (3, 9000.0, 0)]
+    inputs = level_inputs_lsb(rows, [-0.5, 0.25, 0.75], start_ns=1000.0, period_ns=1000.0)
+    assert list(inputs) == [-256.0, -256.0, 128.0, 384.0]
+
+
+def test_level_inputs_need_every_conversion():
+    with pytest.raises(MeasurementError):
+        level_inputs_lsb([(0, 0.0, 0), (2, 1.0, 0)], [0.5], 0.0, 1000.0)
+
+
+def test_largest_difference_is_taken_either_way():
+    assert largest_difference([[10, 12], [5]], [[11, 12], [2]]) == 3
+    assert largest_difference([[11, 12], [2]], [[10, 12], [5]]) == 3
+    with pytest.raises(MeasurementError):
+        largest_difference([[1, 2]], [[1]])

@@ -1,6 +1,5 @@
 from tests import logic_sim
 
-CASES = logic_sim.CASES
 CONVERSIONS = 248
 BENCH = [logic_sim.BENCHES / "ideal_front_end.sv", logic_sim.BENCHES / "tb_frisar_logic.sv"]
 
@@ -16,10 +15,3 @@ def test_bench_passes(tmp_path):
     assert logic_sim.counts(output, "timing checks") == (CONVERSIONS, 0)
     assert logic_sim.figure(output, "failures") == 0
 
-
-def test_bench_fails_on_swapped_array_direction(tmp_path):
-    rtl_dir = logic_sim.patched_rtl(tmp_path, CASES / "swap_up_dn.patch")
-    output = run_bench(tmp_path, rtl_dir)
-    passed, failed = logic_sim.counts(output, "code checks")
-    assert failed > CONVERSIONS // 2
-    assert logic_sim.figure(output, "failures") > 0

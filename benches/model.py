@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Averaged spectra of the real-number model, its parameters taken from this corner's block runs."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from blocks import env, parameters, under_mismatch  # noqa: E402
+from measure import spectrum  # noqa: E402
+from measure.levels import MeasurementError  # noqa: E402
+from model.run import ModelError, run_model, write_parameters  # noqa: E402
+
+TONE_HZ = 31e3
+LARGE_DBFS = -1.0
+SMALL_DBFS = -40.0
+SHORT = (16, 4096)
+LONG = (64, 16384)
+NOISE_SEED = 1
+
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--spectra", action="store_true",
+                        help="also convert with dither off and plot both, and run a code-density test")
+    parser.add_argument("--cross", action="store_true", help="plot the cross-spectrum over 1 to 64 records")
+    return parser.parse_args()
+
+
+def convert(run, name, tone, params, **options):
+    records, points, dbfs = tone
+    tone_bin = spectrum.prime_bin(points, TONE_HZ)
+    inputs = spectrum.tone_lsb(records, points, dbfs, tone_bin)
+    codes = run_model(run / name, inputs, params, seed=NOISE_SEED, **options)
+    return codes, points, records, tone_bin
+
+
+def averaged(codes, points, records, tone_bin):
+    return spectrum.power_spectrum(codes, points, records), tone_bin
+
+
+def report(prefix, power, tone_bin):
+    figures = spectrum.figures(power, tone_bin)
+    for name, value in figures.items():
+        print(f"{prefix}_{name} {value}")
+    return figures
+
+
+def main():
+    options = arguments()
+    run = Path(env("SIGNOFF_DIR"))
+    sample = under_mismatch()
+    params = write_parameters(run / "model_parameters.txt", parameters())
+
+    # MAIN FIGURES, 16 x 4096, DITHER ON
+    large = averaged(*convert(run, "large", (*SHORT, LARGE_DBFS), params))
+    small = averaged(*convert(run, "small", (*SHORT, SMALL_DBFS), params))
+    large_figures = report("large", *large)
+    small_figures = report("small", *small)
+    print(f"sfdr_dbc = {large_figures['sfdr_dbc']:.2f}")
+    print(f"sndr_db = {large_figures['sndr_db']:.2f}")
+    print(f"spur_small_dbfs = {small_figures['spur_dbfs']:.2f}")
+    print(f"floor_ripple_db = {spectrum.floor_ripple_db(*small):.2f}")
+
+    # LONG RECORDS AND THE SECOND CHANNEL
+    # Kept out of mismatch samples, where only the short records have rows
+    if not sample:
+        (codes_a, codes_b), points, records, tone_bin = convert(run, "long", (*LONG, SMALL_DBFS), params,
+                                                                channels=2)
+        long_power = spectrum.power_spectrum(codes_a, points, records)
+        report("long", long_power, tone_bin)
+        print(f"spur_small_long_dbfs = {spectrum.largest_spur_dbfs(long_power, tone_bin)[1]:.2f}")
+        drop = spectrum.cross_floor_drop_db(codes_a, codes_b, points, tone_bin, records)
+        print(f"cross_floor_drop_db = {drop:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, ModelError, ValueError, OSError) as error:
+        sys.exit(f"model: {error}")
