@@ -434,3 +434,51 @@ within 0.67 LSB (tt) and 1.25 LSB (ff_hot) of the end-point line.
 tests/cases/slow_gate_discharge.patch draws the gate discharge path at 2 µm again. A patched copy gave
 front_end.sfdr_dbc = 61.9 dBc at tt (bow 0.76 LSB, schematic), so front_end_sfdr catches it. The model
 will take the same curve, so once it exists the fault moves its SFDR as well.
+
+## Spectra and code density
+
+measure/spectrum.py gives the averaged spectra of the model's codes, and measure/linearity.py the
+code-density INL and DNL. scripts/plot_spectra.py draws both, with the front-end curve, as 640 × 400
+PNGs whose title names the run. The tone is coherent (a prime number of cycles a record, no window).
+tone_lsb makes one continuous stream of records, because the converter runs on from one record to
+the next and so does its LFSR. Every record still sees exactly the same input samples.
+
+| figure | bins left out | reference |
+|---|---|---|
+| sfdr_dbc | DC, the tone | the tone's bin over the largest other bin |
+| spur_dbfs | DC, the tone | a full-scale sine, 512² / 2 LSB² |
+| sndr_db | DC, the tone | the tone's bin over the sum of all other bins |
+| floor ripple | DC, the tone, HD2 to HD5 | the mean floor of each 1 kHz band below 6 kHz over the mean floor above 6 kHz |
+| cross floor | DC, the tone, HD2 to HD5 | mean magnitude of the averaged cross-spectrum |
+
+The harmonic bins (HD2 to HD5, aliased) are named in the report and are not left out of SFDR.
+
+### What the measurements can see
+
+These figures come from the tests' ideal 10-bit quantiser with one LSB of rectangular dither (pytest,
+synthetic codes, no model and no circuit).
+
+- The averaged floor steadies with averaging but does not fall. Quantisation and dither noise of
+  1/6 LSB² put it at −92 dBFS a bin at 4096 points and −98 dBFS a bin at 16384 points.
+- The largest noise bin of an ideal converter at −40 dBFS is −88.5 dBFS over 16 × 4096 points and
+  −96.0 dBFS over 64 × 16384 points. The ideal SFDR at −1 dBFS is 88.0 and 94.8 dBc. A spur nearer
+  the floor than that reads high, by 0.3 dB at −80 dBFS over 16 × 4096 points.
+- The SNDR of the ideal quantiser at −1 dBFS is 57.95 dB, against 57.96 dB from the noise powers.
+- The cross floor of two independent channels falls by 8.4 dB from 1 to 64 records. It is a mean
+  magnitude, so the expected fall is 10·log10(√64) less 0.52 dB (8.5 dB). Equal channels give 0.0 dB
+  and half-common channels 2.2 dB.
+- With the LFSR model's four shifts a conversion, the floor below 6 kHz lies within 0.35 dB of the
+  floor above it at −40 dBFS over 16 × 16384 points. A register that shifts once a conversion raises
+  the bands by 2.2 to 3.3 dB, as the plan's review found.
+- power_spectrum and every figure of 64 × 16384 codes take 20 to 30 ms on one core of this machine,
+  and reading them from a file of one code a line takes 70 ms more.
+
+### Failures
+
+- **Small-tone spur read 1.1 dB high.** The first test put a −85 dBFS spur under a −40 dBFS tone and
+  read −83.9 dBFS over 16 × 4096 points (test_small_tone_spur_in_dbfs). The spur's bin also holds
+  its share of the −92 dBFS floor, which averaging does not remove. The test now puts the spur at
+  −80 dBFS and expects the spur plus the floor from the noise powers (−79.7 dBFS), and reads
+  −79.6 dBFS.
+- **Linearity picture over 100 kB.** An ideal converter's DNL of a few hundredths of an LSB, scaled
+  to fill the panel, drew as a solid band (111 kB). The DNL and INL axes now span at least ±0.5 LSB.
