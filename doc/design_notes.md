@@ -470,6 +470,9 @@ synthetic codes, no model and no circuit).
 - With the LFSR model's four shifts a conversion, the floor below 6 kHz lies within 0.35 dB of the
   floor above it at −40 dBFS over 16 × 16384 points. A register that shifts once a conversion raises
   the bands by 2.2 to 3.3 dB, as the plan's review found.
+- A 1 kHz band holds only four bins at 4096 points, so over 16 × 4096 points the same four-shift
+  codes read 1.13 dB of ripple from the averaging's own scatter. Over 64 × 16384 points they read
+  0.22 dB. The ripple is therefore taken from the long records.
 - power_spectrum and every figure of 64 × 16384 codes take 20 to 30 ms on one core of this machine,
   and reading them from a file of one code a line takes 70 ms more.
 
