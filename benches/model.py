@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from blocks import env, parameters, under_mismatch  # noqa: E402
-from measure import spectrum  # noqa: E402
+from blocks import ROOT, env, parameters, under_mismatch  # noqa: E402
+from measure import linearity, spectrum  # noqa: E402
 from measure.levels import MeasurementError  # noqa: E402
 from model.run import ModelError, run_model, write_parameters  # noqa: E402
 
@@ -20,6 +20,9 @@ SMALL_DBFS = -40.0
 SHORT = (16, 4096)
 LONG = (64, 16384)
 NOISE_SEED = 1
+# The code-density sine overdrives both ends a little, so the end codes take no part in the fit
+DENSITY = (1, 2 ** 20, 0.2)
+CROSS_COUNTS = (1, 2, 4, 8, 16, 32, 64)
 
 
 def arguments():
@@ -49,11 +52,67 @@ def report(prefix, power, tone_bin):
     return figures
 
 
+def plots():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import plot_spectra
+    return plot_spectra
+
+
+def title(corner):
+    return f"model at {corner}, parameters from block runs (extracted CDAC, schematic blocks)"
+
+
+def spectra(run, params, corner):
+    """Dither on and off at both tone levels, the code-density test and the front-end curve, plotted."""
+    sets = {}
+    for dbfs in (LARGE_DBFS, SMALL_DBFS):
+        label = f"{dbfs:g} dBFS"
+        sets[label] = {}
+        for dither in (True, False):
+            state = "on" if dither else "off"
+            codes, points, records, tone_bin = convert(run, f"spectra_{-dbfs:g}_{state}", (*SHORT, dbfs),
+                                                       params, dither=dither)
+            report(f"dither_{state}_{-dbfs:g}dbfs", spectrum.power_spectrum(codes, points, records), tone_bin)
+            sets[label][f"dither {state}"] = codes
+    plot = plots()
+    plot.plot_spectra(run / "spectra.png", title(corner), sets, SHORT[1])
+
+    records, points, dbfs = DENSITY
+    tone_bin = spectrum.prime_bin(points, TONE_HZ / 7)
+    codes = run_model(run / "density", spectrum.tone_lsb(records, points, dbfs, tone_bin), params,
+                      seed=NOISE_SEED)
+    result = linearity.code_density(codes)
+    print(f"density_dnl_max_lsb {result.dnl_max:.3f}")
+    print(f"density_inl_max_lsb {result.inl_max:.3f}")
+    print(f"density_missing_codes {len(result.missing)}")
+    plot.plot_linearity(run / "linearity.png", title(corner), codes)
+    plot.plot_front_end(run / "front_end.png", f"front_end at {corner}, schematic blocks, extracted CDAC",
+                        run / "blocks" / "front_end" / "front_end_curve.txt")
+
+
+def cross_spectra(run, params, corner):
+    """Cross-spectrum of the two channels against their auto-spectra over 1 to 64 records."""
+    (codes_a, codes_b), points, records, tone_bin = convert(run, "cross", (*LONG, SMALL_DBFS), params,
+                                                            channels=2)
+    floors = spectrum.cross_floor_by_records(codes_a, codes_b, points, tone_bin, CROSS_COUNTS)
+    for count, floor in zip(CROSS_COUNTS, floors):
+        print(f"cross floor over {count:2d} records {20 * np.log10(floor):.2f} dB LSB")
+    plots().plot_cross_spectra(run / "cross_spectra.png", title(corner), codes_a, codes_b, points, tone_bin,
+                               CROSS_COUNTS)
+
+
 def main():
     options = arguments()
     run = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
     sample = under_mismatch()
     params = write_parameters(run / "model_parameters.txt", parameters())
+    if options.spectra or options.cross:
+        if options.spectra:
+            spectra(run, params, corner)
+        if options.cross:
+            cross_spectra(run, params, corner)
+        return
 
     # MAIN FIGURES, 16 x 4096, DITHER ON
     large = averaged(*convert(run, "large", (*SHORT, LARGE_DBFS), params))
@@ -63,7 +122,6 @@ def main():
     print(f"sfdr_dbc = {large_figures['sfdr_dbc']:.2f}")
     print(f"sndr_db = {large_figures['sndr_db']:.2f}")
     print(f"spur_small_dbfs = {small_figures['spur_dbfs']:.2f}")
-    print(f"floor_ripple_db = {spectrum.floor_ripple_db(*small):.2f}")
 
     # LONG RECORDS AND THE SECOND CHANNEL
     # Kept out of mismatch samples, where only the short records have rows
@@ -72,7 +130,9 @@ def main():
                                                                 channels=2)
         long_power = spectrum.power_spectrum(codes_a, points, records)
         report("long", long_power, tone_bin)
-        print(f"spur_small_long_dbfs = {spectrum.largest_spur_dbfs(long_power, tone_bin)[1]:.2f}")
+        print(f"spur_small_long_dbfs = {spectrum.largest_spur_dbfs(long_power, tone_bin):.2f}")
+        # Over 16 x 4096 points a 1 kHz band holds four bins, too few for the floor ripple
+        print(f"floor_ripple_db = {spectrum.floor_ripple_db(long_power, tone_bin):.2f}")
         drop = spectrum.cross_floor_drop_db(codes_a, codes_b, points, tone_bin, records)
         print(f"cross_floor_drop_db = {drop:.2f}")
 
