@@ -6,15 +6,30 @@ RTL := rtl/frisar_lfsr.sv rtl/frisar_sar.sv rtl/frisar_logic.sv
 COSIM_TOP := benches/frisar_logic_cosim_tb.sv
 VVP := build/cosim/frisar_logic.vvp
 
-.PHONY: all build venv layout render check test signoff levels levels-mean clean
+.PHONY: all build model venv layout render check test signoff levels levels-mean clean
 
 all: build levels
 
 # BUILD
-build: $(VVP) cells/cdac.spice benches/front_end.sp layout
+build: $(VVP) model cells/cdac.spice benches/front_end.sp layout
 
 $(VVP): $(RTL) $(COSIM_TOP) scripts/build_cosim.sh
 	sh scripts/build_cosim.sh $@
+
+# REAL-NUMBER MODEL
+# Built with Verilator because the long records are 64 x 16384 conversions of 16 clocks each on
+# two channels. frisar_logic.sv has a line comment that begins with "Verilator's", which
+# Verilator takes for a pragma, so that error is waived.
+MODEL_SOURCES := $(RTL) model/frisar_text.sv model/frisar_model.sv model/frisar_model_tb.sv
+MODEL := build/model/frisar_model
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build
+	verilator --binary --timing --threads 1 -j 2 -Wno-BADVLTPRAGMA -CFLAGS -O2 \
+	  --top-module frisar_model_tb --Mdir build/model -o frisar_model $(MODEL_SOURCES) \
+	  > build/model.log 2>&1 || { tail -20 build/model.log; exit 1; }
 
 cells/cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py $@

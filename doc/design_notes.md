@@ -434,3 +434,54 @@ within 0.67 LSB (tt) and 1.25 LSB (ff_hot) of the end-point line.
 tests/cases/slow_gate_discharge.patch draws the gate discharge path at 2 µm again. A patched copy gave
 front_end.sfdr_dbc = 61.9 dBc at tt (bow 0.76 LSB, schematic), so front_end_sfdr catches it. The model
 will take the same curve, so once it exists the fault moves its SFDR as well.
+
+## Real-number model
+
+The model (model/frisar_model.sv) wraps the unchanged frisar_logic. It holds the sampled value at the
+fall of sample, takes it through the 33-point sampled-charge curve by linear interpolation, and
+decides at each fall of clk while cmp_en is high on the residue of the held value, the dither term
+of the applied code, the signed bit weights, the offset and one Gaussian draw. The benches write its
+parameter file into their run folder, and model/run.py runs the Verilator build from build/model/.
+Every figure in this section comes from the model, not from a circuit.
+
+| key | numbers | ideal |
+|---|---|---|
+| weights | 9, bits 8 down to 0 | 256 … 1 |
+| dither | 16, codes 0 to 15 | (2k − 15)/32 |
+| curve_input | 33, rising | −512 to 512 in steps of 32 |
+| curve_output | 33 | equal to curve_input |
+| offset | 1 | 0 |
+| noise | 1, sigma | 0 |
+
+Every number is in LSB of the array's end-point fit, and the input is in LSB of the ideal input.
+The first conversion after reset is never dithered, as on transistors, because dither_en has not yet
+passed its synchroniser when that conversion starts.
+
+### Run times
+
+Measured on this machine with ideal parameters, noise at 0.5 LSB and dither on, for a −1 dBFS sine.
+The wall time is one call of `run_model` (writing the inputs, the model and reading the codes), and
+the CPU time is the model's own. The first and last rows ran twice.
+
+| record | channels | wall time | model CPU time |
+|---|---|---|---|
+| 16 × 4096 conversions | 1 | 0.8 to 1.1 s | 0.5 to 0.8 s |
+| 16 × 4096 conversions | 2 | 1.1 s | 0.8 s |
+| 64 × 16384 conversions | 2 | 10.6 to 13.3 s | 7.2 to 9.4 s |
+
+The clock dominates, so the second channel adds little. A clean `make model` takes 9.8 s of wall
+time and 15 s of CPU time on two cores.
+
+### Failures
+
+- **Verilator stopped on a comment of the RTL.** A line comment of frisar_logic.sv begins with
+  "Verilator's", which Verilator reads as a pragma (BADVLTPRAGMA). The RTL stays as it is, and the
+  build waives that error.
+- **Code spread below the noise parameter.** With noise at 1 and 3 LSB and a DC input at a code
+  centre, the code spread came out at 0.84 and 0.81 of sigma (tests/test_model.py, the first cut of
+  the noise test). A numpy version of the same equations gives 0.83 and 0.80, so the model is right.
+  Each of the ten decisions draws its own noise and the array has no redundancy, so the spread of
+  the code is not the noise of one decision, and a 20% check on it would pass by a hair. The test
+  now reads sigma from the share of codes just above a transition, where only the last decision is
+  in doubt (0.307 and 0.304 LSB at 0.15 and 0.45 LSB above it, for 0.3 LSB), and holds the spread
+  at 2 LSB within 5% of the numpy version.
