@@ -34,11 +34,18 @@ def arguments():
 
 
 def convert(run, name, tone, params, **options):
+    """Codes of records of a coherent tone.
+
+    The first conversion after reset has no dither yet, so one more record is converted first and
+    dropped.
+    """
     records, points, dbfs = tone
     tone_bin = spectrum.prime_bin(points, TONE_HZ)
-    inputs = spectrum.tone_lsb(records, points, dbfs, tone_bin)
+    inputs = spectrum.tone_lsb(records + 1, points, dbfs, tone_bin)
     codes = run_model(run / name, inputs, params, seed=NOISE_SEED, **options)
-    return codes, points, records, tone_bin
+    if isinstance(codes, tuple):
+        return tuple(channel[points:] for channel in codes), points, records, tone_bin
+    return codes[points:], points, records, tone_bin
 
 
 def averaged(codes, points, records, tone_bin):

@@ -10,18 +10,12 @@ module frisar_model_tb;
   // Same value as frisar_logic's SECOND_CHANNEL_SEED, which is local to it
   localparam logic [22:0] SECOND_SEED = 23'h211080;
 
-  // Half a period of conversions from state 1 is only two shifts, so this start
-  // state shares two code bits with the first channel. +second_seed_naive
-  // selects it to show the correlation.
-  localparam logic [22:0] NAIVE_SECOND_SEED = 23'h000004;
-
   // OPTIONS
   string       params_path, inputs_path, codes_path;
   int          channels = 1;
   int          dither = 1;
   int          noise = 1;
   longint      seed = 1;
-  bit          naive_second_seed;
   int          codes_file;
   logic [63:0] seed_a, seed_b;
 
@@ -55,15 +49,13 @@ module frisar_model_tb;
   logic       dither_en = 1'b0;
   real        vin = 0.0;
   logic       noise_enable;
-  logic       clk_b, clk_naive;
-  logic [9:0] dout_a, dout_b, dout_second, dout_naive;
-  logic       valid_a, valid_second, valid_naive;
-  logic       sample_a, sample_second, sample_naive;
+  logic       clk_b;
+  logic [9:0] dout_a, dout_b;
+  logic       valid_a, valid_b;
+  logic       sample_a, sample_b;
 
-  // Channels that are not asked for get no clock, so they cost no time
-  assign clk_b     = (channels == 2) && !naive_second_seed ? clk : 1'b0;
-  assign clk_naive = (channels == 2) && naive_second_seed ? clk : 1'b0;
-  assign dout_b    = naive_second_seed ? dout_naive : dout_second;
+  // A channel that is not asked for gets no clock, so it costs no time
+  assign clk_b = (channels == 2) ? clk : 1'b0;
 
   frisar_model channel_a (
     .clk (clk), .rst_n (rst_n), .dither_en (dither_en), .vin (vin),
@@ -74,13 +66,7 @@ module frisar_model_tb;
   frisar_model #(.SEED(SECOND_SEED)) channel_b (
     .clk (clk_b), .rst_n (rst_n), .dither_en (dither_en), .vin (vin),
     .noise_seed (seed_b), .noise_enable (noise_enable),
-    .dout (dout_second), .valid (valid_second), .sample (sample_second)
-  );
-
-  frisar_model #(.SEED(NAIVE_SECOND_SEED)) channel_b_naive (
-    .clk (clk_naive), .rst_n (rst_n), .dither_en (dither_en), .vin (vin),
-    .noise_seed (seed_b), .noise_enable (noise_enable),
-    .dout (dout_naive), .valid (valid_naive), .sample (sample_naive)
+    .dout (dout_b), .valid (valid_b), .sample (sample_b)
   );
 
   // SETUP
@@ -95,7 +81,6 @@ module frisar_model_tb;
     void'($value$plusargs("dither=%d", dither));
     void'($value$plusargs("noise=%d", noise));
     void'($value$plusargs("seed=%d", seed));
-    naive_second_seed = $test$plusargs("second_seed_naive");
     if (channels != 1 && channels != 2)
       $fatal(1, "+channels must be 1 or 2, not %0d", channels);
     if (dither != 0 && dither != 1)
@@ -111,7 +96,6 @@ module frisar_model_tb;
     channel_a.load_parameters(params_path);
     if (channels == 2) begin
       channel_b.load_parameters(params_path);
-      channel_b_naive.load_parameters(params_path);
     end
     read_inputs(inputs_path);
     vin = inputs[0];

@@ -65,8 +65,7 @@ def read_codes(path, conversions, channels):
     return codes
 
 
-def run_model(folder, inputs, params_path, channels=1, dither=True, noise=True, seed=1,
-              naive_second_seed=False, binary=BINARY):
+def run_model(folder, inputs, params_path, channels=1, dither=True, noise=True, seed=1, binary=BINARY):
     """Convert each input (differential, in LSB) once; return the codes, one array a channel.
 
     With two channels a tuple (channel A, channel B) comes back. The inputs and the codes are
@@ -91,8 +90,6 @@ def run_model(folder, inputs, params_path, channels=1, dither=True, noise=True, 
     command = [str(binary), f"+params={Path(params_path).resolve()}", f"+inputs={inputs_path.name}",
                f"+codes={codes_path.name}", f"+channels={channels}", f"+dither={int(bool(dither))}",
                f"+noise={int(bool(noise))}", f"+seed={int(seed)}", "+verilator+quiet"]
-    if naive_second_seed:
-        command.append("+second_seed_naive")
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         output = (result.stdout + result.stderr).strip().splitlines()

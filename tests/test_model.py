@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 from statistics import NormalDist
@@ -6,6 +7,7 @@ from statistics import NormalDist
 import numpy as np
 import pytest
 
+from measure import spectrum
 from model.run import BINARY, ModelError, ideal_parameters, read_codes, run_model, write_parameters
 from tests import lfsr_model, logic_sim
 
@@ -94,18 +96,57 @@ def test_dither_code_follows_the_lfsr(tmp_path):
     params = parameters_file(tmp_path, dither=np.arange(16.0))
     inputs = np.full(conversions, 0.5)
     expected = {name: [0] + lfsr_model.conversion_codes(seed, conversions)[1:]
-                for name, seed in (("a", 1), ("b", SECOND_SEED), ("naive", NAIVE_SEED))}
+                for name, seed in (("a", 1), ("b", SECOND_SEED))}
 
     channel_a, channel_b = run_model(tmp_path, inputs, params, channels=2, dither=True, noise=False)
     assert (channel_a - 512).tolist() == expected["a"]
     assert (channel_b - 512).tolist() == expected["b"]
     assert expected["a"] != expected["b"]
 
-    folder = tmp_path / "naive"
-    channel_a, channel_b = run_model(folder, inputs, params, channels=2, dither=True, noise=False,
-                                     naive_second_seed=True)
-    assert (channel_a - 512).tolist() == expected["a"]
-    assert (channel_b - 512).tolist() == expected["naive"]
+
+# CROSS-SPECTRUM OF THE TWO CHANNELS
+def patched_model(workdir, patch_file):
+    """Verilator build of a copy of the model with a test patch applied."""
+    shutil.copytree(logic_sim.ROOT / "model", workdir / "model")
+    applied = subprocess.run(["patch", "-p1", "-d", str(workdir), "-i", str(patch_file)],
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    sources = [str(path) for path in sorted((logic_sim.ROOT / "rtl").glob("*.sv"))]
+    sources += [str(workdir / "model" / name) for name in ("frisar_text.sv", "frisar_model.sv",
+                                                           "frisar_model_tb.sv")]
+    built = subprocess.run(["verilator", "--binary", "--timing", "--threads", "1", "-j", "2",
+                            "-Wno-BADVLTPRAGMA", "-CFLAGS", "-O2", "--top-module", "frisar_model_tb",
+                            "--Mdir", str(workdir / "build"), "-o", "frisar_model", *sources],
+                           capture_output=True, text=True, timeout=600)
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    return workdir / "build" / "frisar_model"
+
+
+def cross_floor_drop(folder, binary):
+    records, points = 64, 4096
+    folder.mkdir()
+    tone_bin = spectrum.prime_bin(points, 31e3)
+    inputs = spectrum.tone_lsb(records + 1, points, -40.0, tone_bin)
+    params = parameters_file(folder, noise=0.1)
+    channel_a, channel_b = run_model(folder, inputs, params, channels=2, binary=binary)
+    return spectrum.cross_floor_drop_db(channel_a[points:], channel_b[points:], points, tone_bin, records)
+
+
+def test_naive_second_seed_stops_the_cross_floor_falling(tmp_path):
+    binary = patched_model(tmp_path, CASES / "second_channel_naive_seed.patch")
+    naive = seed_value(tmp_path / "model" / "frisar_model_tb.sv", "SECOND_SEED")
+    assert naive == NAIVE_SEED == lfsr_second_seed.jump(1, 4 * (1 << 22))
+    sequence = lfsr_model.conversion_codes(NAIVE_SEED, 300)
+    params = parameters_file(tmp_path, dither=np.arange(16.0))
+    codes = run_model(tmp_path / "codes", np.full(300, 0.5), params, channels=2, dither=True, noise=False,
+                      binary=binary)[1]
+    assert (codes - 512).tolist() == [0] + sequence[1:]
+
+    product = cross_floor_drop(tmp_path / "product", BINARY)
+    naive = cross_floor_drop(tmp_path / "naive", binary)
+    print(f"cross floor drop over 64 records: {product:.2f} dB, naive second seed {naive:.2f} dB")
+    assert 7.5 <= product <= 9.5
+    assert naive < 7.5
 
 
 def test_dither_off_applies_no_term(tmp_path):
@@ -187,8 +228,6 @@ def test_testbench_second_seed_equals_the_logic():
     logic_seed = seed_value(logic_sim.ROOT / "rtl" / "frisar_logic.sv", "SECOND_CHANNEL_SEED")
     bench_seed = seed_value(logic_sim.ROOT / "model" / "frisar_model_tb.sv", "SECOND_SEED")
     assert bench_seed == logic_seed == SECOND_SEED == lfsr_second_seed.second_seed(1)
-    naive = seed_value(logic_sim.ROOT / "model" / "frisar_model_tb.sv", "NAIVE_SECOND_SEED")
-    assert naive == NAIVE_SEED == lfsr_second_seed.jump(1, 4 * (1 << 22))
 
 
 # BAD INPUTS
