@@ -72,6 +72,35 @@ levels-mean: build venv
 	cp build/signoff/frisar.sim.levels_mean/spec/levels_mean/$(CORNER)/codes.txt build/levels_codes_$(CORNER).txt
 	@cat build/levels_mean_$(CORNER).txt
 
+# MODEL AGAINST THE TRANSISTORS
+# The levels_mean bench at tt and ff_hot side by side, about 35 CPU minutes a corner, so it stays out
+# of CI. Each corner's mean codes from both land in build/, and the largest difference is printed.
+SIM_OUT = build/signoff/frisar.sim.$(1)/spec/$(1)/$(2)
+
+model-check: build venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 2 signoff/frisar.toml levels_mean --corner tt,ff_hot
+	@for corner in tt ff_hot; do \
+	  out=$(call SIM_OUT,levels_mean,$$corner); \
+	  cp $$out/levels_mean.txt build/levels_mean_$$corner.txt; \
+	  cp $$out/levels_model_mean.txt build/levels_model_mean_$$corner.txt; \
+	  echo "$$corner: $$(grep -h '^mean_model_difference_lsb' $$out/command.log)"; \
+	done
+
+# SPECTRA OF THE MODEL
+# The PNGs in doc/ are made by these targets and committed; each names its run in its title
+spectra: build venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/frisar.toml model_spectra --corner $(CORNER)
+	@out=$(call SIM_OUT,model_spectra,$(CORNER)); \
+	for plot in spectra linearity front_end; do cp $$out/$$plot.png doc/$${plot}_$(CORNER).png; done; \
+	grep -E '^(large|small|dither|density)_' $$out/command.log > build/spectra_$(CORNER).txt; \
+	cat build/spectra_$(CORNER).txt
+
+cross-spectra: build venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/frisar.toml model_cross --corner $(CORNER)
+	@out=$(call SIM_OUT,model_cross,$(CORNER)); \
+	cp $$out/cross_spectra.png doc/cross_spectra_$(CORNER).png; \
+	grep '^cross floor' $$out/command.log | tee build/cross_spectra_$(CORNER).txt
+
 # TESTS AND SIGN-OFF
 test: build venv
 	$(VPY) -m pytest -q
