@@ -6,12 +6,12 @@ RTL := rtl/frisar_lfsr.sv rtl/frisar_sar.sv rtl/frisar_logic.sv
 COSIM_TOP := benches/frisar_logic_cosim_tb.sv
 VVP := build/cosim/frisar_logic.vvp
 
-.PHONY: all build venv layout render check test signoff levels levels-mean clean
+.PHONY: all build venv layout flow render check test signoff levels levels-mean clean
 
 all: build levels
 
 # BUILD
-build: $(VVP) cells/cdac.spice benches/front_end.sp layout
+build: $(VVP) cells/cdac.spice benches/front_end.sp layout flow
 
 $(VVP): $(RTL) $(COSIM_TOP) scripts/build_cosim.sh
 	sh scripts/build_cosim.sh $@
@@ -29,6 +29,16 @@ build/layout/cdac.gds: layout/cdac.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl > build/layout/cdac.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/cdac.log; exit 1; }
+
+# OPENROAD FLOW
+# The stock flow on frisar_logic, then OpenSTA at the slow and fast corners; the log is build/flow.log
+FLOW_REPORTS := build/flow/reports/sky130hd/frisar_logic/base
+
+flow: $(FLOW_REPORTS)/sta_fast.rpt
+
+$(FLOW_REPORTS)/sta_fast.rpt: $(RTL) flow/run_flow.sh flow/config.mk flow/frisar_logic.sdc flow/corner_timing.tcl
+	mkdir -p build
+	sh flow/run_flow.sh > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
 
 # The PNG is committed; remake it after a layout change
 render: build/layout/cdac.gds

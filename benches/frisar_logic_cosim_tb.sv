@@ -11,6 +11,10 @@
 // in binary and the time taken when sample fell for that conversion.
 // With +count_codes the image prints "codes = N" at the end of the run,
 // N being the lines the file then holds.
+//
+// Every change of in_bus is appended to logic_inputs.txt (+inputs=FILE
+// names another) as "time_ns bits", so that the routed netlist can replay
+// the same conversions.
 
 module frisar_logic_cosim_tb #(
   parameter logic [22:0] SEED = 23'd1
@@ -41,6 +45,23 @@ module frisar_logic_cosim_tb #(
     log_file = $fopen(log_name, "w");
     if (log_file == 0)
       $fatal(1, "cannot open %s", log_name);
+  end
+
+  // INPUT LOG
+  integer input_file;
+  string  input_name;
+
+  initial begin
+    if (!$value$plusargs("inputs=%s", input_name))
+      input_name = "logic_inputs.txt";
+    input_file = $fopen(input_name, "w");
+    if (input_file == 0)
+      $fatal(1, "cannot open %s", input_name);
+  end
+
+  always @(in_bus) begin
+    $fwrite(input_file, "%.3f %b\n", $realtime, in_bus);
+    $fflush(input_file);
   end
 
   always @(negedge logic_bus[24])

@@ -1,0 +1,25 @@
+read_liberty $env(LIBERTY)
+read_verilog $env(NETLIST)
+link_design frisar_logic
+read_spef $env(SPEF)
+read_sdc $env(SDC)
+set_propagated_clock [all_clocks]
+
+# DERATES
+# The SDC holds the same derates. They are set again here so that the report does not rest on it.
+set early 0.95
+set late 1.05
+set_timing_derate -early $early
+set_timing_derate -late $late
+
+# REPORT
+set report $env(REPORT)
+set channel [open $report w]
+puts $channel "corner $env(CORNER)"
+puts $channel "liberty [file tail $env(LIBERTY)]"
+puts $channel "derate early $early late $late"
+close $channel
+
+report_checks -path_delay max -format full_clock_expanded -digits 4 >> $report
+report_checks -path_delay min -format full_clock_expanded -digits 4 >> $report
+report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report

@@ -434,3 +434,92 @@ within 0.67 LSB (tt) and 1.25 LSB (ff_hot) of the end-point line.
 tests/cases/slow_gate_discharge.patch draws the gate discharge path at 2 µm again. A patched copy gave
 front_end.sfdr_dbc = 61.9 dBc at tt (bow 0.76 LSB, schematic), so front_end_sfdr catches it. The model
 will take the same curve, so once it exists the fault moves its SFDR as well.
+
+## Logic through the OpenROAD flow
+
+flow/run_flow.sh runs the stock OpenROAD flow scripts under $FLOW_HOME on frisar_logic for sky130hd,
+with flow/config.mk and flow/frisar_logic.sdc. Yosys reads the SystemVerilog through read_slang
+(SYNTH_HDL_FRONTEND = slang). The flow repairs at two corners, and OpenSTA then times the routed
+netlist (6_final.v with the flow's OpenRCX SPEF) at each of them with 5% early and late derates
+(flow/corner_timing.tcl). benches/flow.py reads the detailed route's DRC count from the flow's
+metrics and the worst max and min path of each corner's report.
+
+The kit's cell Liberty does not cover 1.71 V, 1.89 V or 85 C, so each corner takes the view just
+outside the range. In this kit the cold ss view is the slower one (inv_2 rises in 33.8 ps cold and
+27.3 ps hot at the smallest slew and load, ss at 1.60 V), and the hot ff view the faster one
+(12.5 ps hot, 13.4 ps cold, ff at 1.95 V).
+
+| corner | Liberty | use |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | setup, recovery and the pin bounds |
+| fast | sky130_fd_sc_hd__ff_100C_1v95 | hold and removal |
+
+The port constraints follow the core's timing:
+
+| port | constraint | reason |
+|---|---|---|
+| clk (in_bus[3]) | 62.5 ns, 0.2 ns setup and 0.05 ns hold uncertainty | 16 MHz from the core's clock buffer |
+| comp (in_bus[2]) | 0 to 10 ns after the falling edge | the comparator evaluates while clk is low, within its 10 ns decision row |
+| rst_n, dither_en (in_bus[1:0]) | 10 ns from the pin, no hold check | asynchronous, each into a two-flop synchroniser |
+| out_bus[35:0] | out within 5 ns of the clock pin | the array takes 20 ns of the 31 ns high half to settle |
+
+### Results
+
+From `make flow` (routed netlist and extracted SPEF, second run, the one committed):
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup or recovery slack | 1.354 ns | 3.801 ns |
+| worst hold or removal slack | 0.335 ns | 0.176 ns |
+
+- Detailed route: 0 DRC violations and 0 antenna violations after four iterations.
+- 74 flip-flops and 3,709 µm² of cells in a 9,774 µm² core.
+- The worst setup path is an output against its 5 ns budget. The worst hold path is the removal
+  check from the reset synchroniser to the LFSR at the fast corner (0.176 ns), and the worst
+  register-to-register hold is 0.181 ns (reset_pipe).
+- The flow took 1 min 39 s of wall time and about 2.1 CPU minutes with NUM_CORES = 2. The
+  OpenSTA runs take under a second each.
+
+The flow's own final report reads its SPEF back with 18 warnings (STA-1648, STA-1650) on the clock
+buffers, whose names carry the bus bit in_bus[3], so its slack (1.66 ns) lacks the clock tree's wire
+load. Our OpenSTA session annotates every driver except 12 floating outputs (dummy clock loads,
+unused half-adder sums and a tie cell), so the rows take its reports.
+
+## Logic power
+
+The power bench's d_cosim run logs every change of the logic's inputs (benches/frisar_logic_cosim_tb.sv).
+The routed netlist, with the kit's functional cell models and a unit delay on the flip-flops, replays
+the log in Icarus (benches/logic_replay_tb.sv). The replay must give every code of the cosim run, and
+a second replay writes a VCD over the eight measured conversions. OpenSTA annotates it on the
+routed netlist with the flow's SPEF and reports the total (benches/logic_power.tcl). Every one of
+the 982 cell pins takes its activity from the VCD, and the bench fails if any does not.
+
+From `signoff sim signoff/frisar.toml power --corner tt` (extracted CDAC, other blocks schematic,
+logic routed with extracted parasitics, tt Liberty):
+
+| part | power |
+|---|---|
+| core vdd | 59.21 µW |
+| core vref | 28.81 µW |
+| logic, sequential | 51.1 µW |
+| logic, clock tree | 35.5 µW |
+| logic, combinational | 13.4 µW |
+| logic, total | 100.03 µW |
+| total | 188.05 µW, against 400 µW |
+
+The flip-flops take about 43 fJ each a clock, close to the plan's 47 fJ. The replay gave the cosim
+run's 10 codes.
+
+At ss_cold and ff_hot the bench takes the nearest Liberty, sky130_fd_sc_hd__ss_n40C_1v76 and
+sky130_fd_sc_hd__ff_100C_1v95, and prints which. OpenSTA on the tt run's VCD gives 94.4 µW and
+127.3 µW with these views. The bench itself was not run at those corners, and the power row is
+judged at tt.
+
+### Failures
+
+- **Logic power above the plan's estimate.** The first flow run gave 121.1 µW for the logic (OpenSTA
+  on that run's routed netlist, replayed activity of the same power-bench conversions at tt),
+  against the plan's 75 to 85 µW. The tree builder had put nine clkbuf_16 on 74 sinks (43 µW) and
+  three bufinv_16 dummy loads on the leaves to balance them (12.7 µW). Limiting the tree to clkbuf_2
+  and clkbuf_4 (CTS_BUF_LIST) gave 100.0 µW in the second run. The three bufinv_16 dummy loads are
+  still there. clock_tree_synthesis -dont_use_dummy_load would remove them, and this was not run.
