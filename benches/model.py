@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from blocks import ROOT, env, parameters, under_mismatch  # noqa: E402
-from measure import linearity, spectrum  # noqa: E402
+from measure import front_end, linearity, spectrum  # noqa: E402
 from measure.levels import MeasurementError  # noqa: E402
 from model.run import ModelError, run_model, write_parameters  # noqa: E402
 
@@ -69,7 +69,7 @@ def title(corner):
     return f"model at {corner}, parameters from block runs (extracted CDAC, schematic blocks)"
 
 
-def spectra(run, params, corner):
+def spectra(run, params, corner, values):
     """Dither on and off at both tone levels, the code-density test and the front-end curve, plotted."""
     sets = {}
     for dbfs in (LARGE_DBFS, SMALL_DBFS):
@@ -93,8 +93,12 @@ def spectra(run, params, corner):
     print(f"density_inl_max_lsb {result.inl_max:.3f}")
     print(f"density_missing_codes {len(result.missing)}")
     plot.plot_linearity(run / "linearity.png", title(corner), codes)
+    # The bench scales its residue by vref/512, which leaves a step at zero input; the model's curve
+    # is in the array's own LSB
+    front_end.write_curve(run / "model_curve.txt", values["curve_input"], values["curve_output"])
     plot.plot_front_end(run / "front_end.png", f"front_end at {corner}, schematic blocks, extracted CDAC",
-                        run / "blocks" / "front_end" / "front_end_curve.txt")
+                        {"model curve, array LSB": run / "model_curve.txt",
+                         "front_end bench, vref/512": run / "blocks" / "front_end" / "front_end_curve.txt"})
 
 
 def cross_spectra(run, params, corner):
@@ -103,7 +107,8 @@ def cross_spectra(run, params, corner):
                                                             channels=2)
     floors = spectrum.cross_floor_by_records(codes_a, codes_b, points, tone_bin, CROSS_COUNTS)
     for count, floor in zip(CROSS_COUNTS, floors):
-        print(f"cross floor over {count:2d} records {20 * np.log10(floor):.2f} dB LSB")
+        print(f"cross floor over {count:2d} records {10 * np.log10(floor):.2f} dB (LSB squared a bin)")
+    print(f"cross_floor_drop_db = {10 * np.log10(floors[0] / floors[-1]):.2f}")
     plots().plot_cross_spectra(run / "cross_spectra.png", title(corner), codes_a, codes_b, points, tone_bin,
                                CROSS_COUNTS)
 
@@ -113,10 +118,11 @@ def main():
     run = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     sample = under_mismatch()
-    params = write_parameters(run / "model_parameters.txt", parameters())
+    values = parameters()
+    params = write_parameters(run / "model_parameters.txt", values)
     if options.spectra or options.cross:
         if options.spectra:
-            spectra(run, params, corner)
+            spectra(run, params, corner, values)
         if options.cross:
             cross_spectra(run, params, corner)
         return

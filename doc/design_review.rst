@@ -21,23 +21,23 @@ that fails, its severity, what we changed, and the run or test that now covers i
      - high
      - The model takes the front end's gain from a block run at each corner, with the switches, the
        comparator input and the wire loads on the top plates.
-     - Not built yet: the model and the model_agreement row come later and stand in signoff/pending.
-       The levels bench already prints the gain it sees (1.0068 at tt).
+     - row model_agreement. The model takes the whole 33-point front_end curve of its corner, which
+       holds this gain, and the levels bench compares it with every transistor code.
    * - R2
      - A coupling budget of 0.1 LSB a bit lets the signed mid-scale width reach -0.9 LSB, so the -40 dBFS
        spur reaches -64 dBFS. The DNL sigma row cannot see a systematic error.
      - high
      - Signed sum of bit errors within ±0.05 LSB, each small bit within 0.03 LSB, top plates shielded,
        every crossing line counted.
-     - Not built yet: the drawn and extracted array, its own configuration with the nominal signed DNL
-       row, and the spectral rows on extracted weights stand in signoff/pending.
+     - signoff/cdac.toml (row cdac_dnl_nominal on the extracted array) and the rows sfdr and
+       small_tone_spur, whose model takes the extracted array's weights.
    * - R3
      - A register that shifts once a conversion reuses three of four code bits, so the dither is a
        filtered white sequence and the floor rises 2 to 3 dB near DC.
      - medium
      - The LFSR shifts four times in one clock each conversion and the code takes four adjacent bits.
-     - tests/test_logic_lfsr.py checks the RTL's codes against a reference model. The floor ripple comes
-       with the model bench.
+     - tests/test_logic_lfsr.py checks the RTL's codes against a reference model. The model bench prints
+       floor_ripple_db over the 64 x 16384 records at -40 dBFS.
    * - R4
      - At ss_cold the dither trees could not reach taps above vcm within 31 ns, and the vcm switches
        had almost no overdrive.
@@ -53,9 +53,9 @@ that fails, its severity, what we changed, and the run or test that now covers i
    * - R6
      - The CI budget left out the power bench, the fault reruns and the mismatch run.
      - medium
-     - The power bench takes vdd and vref power from a short transient with the logic in d_cosim; the
-       logic's power will come from OpenSTA on the routed netlist.
-     - row power (core part measured, total pending until the flow exists); CI time in the README.
+     - The power bench takes vdd and vref power from a short transient with the logic in d_cosim, and
+       the logic's power from OpenSTA on the routed netlist with the activity of the same conversions.
+     - row power; CI time in the README.
    * - R7
      - A .noise of the preamplifier alone misses the latch's own noise, 0.08 to 0.17 mV.
      - medium
@@ -75,14 +75,16 @@ that fails, its severity, what we changed, and the run or test that now covers i
      - The second channel's seed is the state 2^22 single shifts (2^20 conversions) away, computed by
        scripts/lfsr_second_seed.py.
      - tests/test_logic_channels.py: worst correlation over lags -8 to 8 is 0.032 against a bound of
-       0.0625, and the naive seed fails the same check (0.218). The second channel itself is not built
-       yet and stands in signoff/pending.
+       0.0625, and the naive seed fails the same check (0.218). Row cross_spectrum_drop on the model's
+       two channels, and tests/test_model.py, which builds a copy of the model with the naive seed
+       (tests/cases/second_channel_naive_seed.patch) and sees the cross floor fall by only 6.5 dB.
    * - S2
      - A model that reduces the sampling front end to a gain from two points misses a cubic bow of the
        sampled charge, which alone can take SFDR to -62 dBc while levels and model agreement pass.
      - high
-     - The model will take the sampled charge at all 16 levels at each corner as a curve, not a gain.
-     - Not built yet: listed with the model in signoff/pending.
+     - The model takes the sampled charge of the 33 front_end levels at each corner as a piecewise-linear
+       curve, not a gain.
+     - rows sfdr and sfdr_mismatch; the slow_gate_discharge fault takes the model's SFDR to 60.3 dBc.
    * - S3
      - The 0.8 to 1.0 V input common mode was never simulated, and a plain nfet preamplifier pair loses
        tail headroom at 0.8 V in ss_cold. Full scale at 1.0 V common mode also needs each side to reach
@@ -99,7 +101,6 @@ Review after the first landing
 
 The first landing's netlists, benches and 16-level runs were read, and the levels bench was run again
 with 12 conversions a level at tt and ff_hot. A second reading of the changed plan added M1 to M5.
-L4 and M4 concern planted faults that come with the model and the logic's fault entry.
 
 .. list-table::
    :header-rows: 1
@@ -124,12 +125,19 @@ L4 and M4 concern planted faults that come with the model and the logic's fault 
        tested against SFDR and the small-tone spur.
      - medium
      - Two locked rows, sfdr_mismatch and small_tone_spur_mismatch, over 10 fixed-seed samples.
-     - Not built yet: both rows need the model and stand in signoff/pending.
+     - the two rows, each block run of the model bench carrying its sample's mismatch.
    * - L3
      - The comparator's offset was never measured, and the model needs it.
      - medium
      - comparator_offset finds the decision threshold by bisection over 30 fixed-seed samples.
      - row comparator_offset (mean ± 3 sigma within ±15 mV).
+   * - L4
+     - tests/test_logic_bench.py applied a deliberate bug to a copy of the RTL, which is the job of a
+       [[fault]] entry.
+     - low
+     - The patch tests/cases/swap_up_dn.patch is a [[fault]] entry of signoff/frisar.toml, and the test
+       that applied it is gone.
+     - the faults check (spec:logic_bench).
    * - M1
      - cdac_dnl stepped each side alone and read one top plate, so coupling from one side's bottom
        plates to the other side's top plate read as zero.
@@ -144,7 +152,8 @@ L4 and M4 concern planted faults that come with the model and the logic's fault 
      - high
      - The front_end curve was checked once against the transistors' 12-conversion mean codes at tt and
        ff_hot, with each conversion's own dither code.
-     - doc/design_notes.md (front end, check against the transistors) and `make levels-mean`.
+     - doc/design_notes.md (front end, check against the transistors), `make levels-mean` and
+       `make model-check`, recorded in doc/datasheet.md.
    * - M3
      - A fix that cancels only the cubic part of the bow can leave the fifth harmonic at the 68 dBc limit.
      - medium
@@ -154,13 +163,13 @@ L4 and M4 concern planted faults that come with the model and the logic's fault 
      - A fault planted in the CDAC's generator never reaches an extracted weight.
      - medium
      - The fault that must move a model figure is planted in a block that stays schematic.
-     - Comes with the model; listed in signoff/pending.
+     - The [[fault]] tests/cases/slow_gate_discharge.patch fails spec:sfdr.
    * - M5
      - The CI count left out the model's samples, the fault reruns, the front_end and offset runs and a
        second drawn configuration.
      - medium
      - The configurations run side by side; long records stay out of sample runs and fault reruns.
-     - CI wall time in the README.
+     - CI wall time in the README. The model runs in Verilator.
 
 Review of the front-end change
 ------------------------------

@@ -1,0 +1,13 @@
+[[spec]]
+name = "sfdr"
+figure = "model.sfdr_dbc"
+min = 68
+unit = "dBc"
+
+[[spec]]
+name = "cdac_dnl_mid"
+figure = "cdac_dnl.dnl_mid_lsb"
+samples = 2
+statistic = "sigma"
+max = 0.3
+unit = "LSB"

@@ -536,6 +536,7 @@ time and 15 s of CPU time on two cores.
   now reads sigma from the share of codes just above a transition, where only the last decision is
   in doubt (0.307 and 0.304 LSB at 0.15 and 0.45 LSB above it, for 0.3 LSB), and holds the spread
   at 2 LSB within 5% of the numpy version.
+
 ## Logic through the OpenROAD flow
 
 flow/run_flow.sh runs the stock OpenROAD flow scripts under $FLOW_HOME on frisar_logic for sky130hd,
@@ -624,3 +625,76 @@ judged at tt.
   three bufinv_16 dummy loads on the leaves to balance them (12.7 µW). Limiting the tree to clkbuf_2
   and clkbuf_4 (CTS_BUF_LIST) gave 100.0 µW in the second run. The three bufinv_16 dummy loads are
   still there. clock_tree_synthesis -dont_use_dummy_load would remove them, and this was not run.
+
+## Model bench
+
+benches/model.py runs the front_end, cdac_dnl, dither, comparator_offset and comparator_noise decks of
+its own corner or sample through signoff's header and netlist (benches/blocks.py), turns their figures
+into the model's parameters (measure/parameters.py) and writes them into its run folder. The model
+then converts 16 records of 4096 points at −1 and −40 dBFS (bin 127, 31.0 kHz), dither and noise on,
+and, outside mismatch samples, 64 records of 16384 points at −40 dBFS (bin 509) on two channels. One
+more record is converted first and dropped, because the first conversion after reset has no dither.
+
+| parameter | from |
+|---|---|
+| weights | 2^k plus cdac_dnl's err_k, in LSB of the array's end-point fit |
+| LSB in volts | cdac_dnl's span_ratio: 2 × span × vref / 1022 |
+| curve | front_end's residue in volts over the array's LSB, plus the array value of the code applied at that level |
+| dither | each code's plate voltages from the dither deck, the mean over the ten decision instants of its conversion, times the dither pair's move in cdac_dnl |
+| offset | comparator_offset's threshold over the array's LSB |
+| noise | comparator_noise's estimate (.noise) over the array's LSB |
+
+The levels bench runs the same decks, less comparator_noise, and the model with its noise off on the
+same conversions. The model's first conversion follows the same reset timing, so both see the same
+dither codes.
+
+### Front-end curve in the array's LSB
+
+The front_end bench reports each level as its code plus the residue over vref/512. The array's LSB
+is 3.5% smaller than that at tt, because the top plates carry parasitic capacitance, so the bench's
+curve steps by about 0.07 LSB at zero input, where the applied code jumps from −31 to −1 (levels 15
+and 16 in doc/front_end_tt.png). The model divides the residue by the array's own LSB instead, and its
+curve is smooth there (bow −0.080, −0.083 and −0.057 LSB at −32, 0 and +32 LSB at tt). The bench's
+own figure keeps the vref/512 scale; the step is odd and small, and it changes front_end.sfdr_dbc by
+far less than the row's margin.
+
+### Run time of front_end
+
+The model and levels benches both run front_end, so its transient step went from 1 ns to 5 ns. At tt
+the run took 187 s instead of 300 s, and the 33 points moved by 0.0012 LSB at most (`signoff sim`
+against the clean-clone run of the previous commit, extracted CDAC).
+
+### Results at tt
+
+From `signoff sim signoff/frisar.toml model --corner tt` (model, parameters from block runs on the
+extracted CDAC and schematic blocks):
+
+| figure | value | limit |
+|---|---|---|
+| sfdr_dbc, −1 dBFS, 16 × 4096 | 78.32 dBc | ≥ 68 |
+| sndr_db | 58.05 dB | ≥ 55 |
+| spur_small_dbfs, −40 dBFS, 16 × 4096 | −88.74 dBFS | ≤ −80 |
+| spur_small_long_dbfs, 64 × 16384 | −95.67 dBFS | ≤ −90 (stretch) |
+| floor_ripple_db below 6 kHz, 64 × 16384 | 0.27 dB | |
+| cross_floor_drop_db, 1 to 64 records | 8.65 dB | 7.5 to 9.5 |
+
+The same command ran the ten mismatch samples at tt. SFDR lay between 73.17 dBc (sample 3) and
+82.34 dBc, and the −40 dBFS spur between −88.98 and −85.84 dBFS (sample 3). At −1 dBFS the largest
+harmonic is the third (−78.3 dBc at tt), which is the front end's bow of about 0.2 LSB.
+
+The levels bench at tt (same command, levels) gave model_error_lsb = 1: the model and the transistors
+differ by one code in 8 of the 32 codes and agree in the others.
+
+### Planted fault
+
+In a patched copy, tests/cases/slow_gate_discharge.patch took the model's SFDR to 60.25 dBc at tt
+(`signoff sim ... model --corner tt --samples 0`), so its [[fault]] entry now names spec:sfdr. The
+model takes the bent curve from its own front_end run, which is the path that review finding M4 asks
+for.
+
+### Second channel
+
+With ideal parameters and 0.1 LSB of noise, 64 × 4096 points at −40 dBFS, the cross floor falls by
+8.46 dB from 1 to 64 records. A copy of the model whose second channel starts 2^22 conversions from
+the first (tests/cases/second_channel_naive_seed.patch) falls by only 6.46 dB, so the row
+cross_spectrum_drop (7.5 to 9.5 dB) fails it (tests/test_model.py).
