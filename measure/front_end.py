@@ -22,6 +22,8 @@ FIRST_EDGE = 4
 EDGES_PER_LEVEL = 16
 READ_AFTER_EDGE_NS = (25.0, 30.0)
 FULL_SCALE_LSB = 512
+# End-point gain of the levels bench at tt on the extracted array
+EXPECTED_GAIN = 1.0375
 TONE_DBFS = -1.0
 HARMONICS = 15
 POINTS = 4096
@@ -33,10 +35,15 @@ def level_lsb(count=LEVELS):
     return FULL_SCALE_LSB * (np.arange(count) - half) / half
 
 
-def level_code(input_lsb):
-    """Odd code nearest below the input (above it at the bottom end), within the array's +-511."""
-    codes = np.where(input_lsb > 0, input_lsb - 1, input_lsb + 1)
-    codes = np.where(input_lsb == 0, -1, codes)
+def level_code(input_lsb, gain=EXPECTED_GAIN):
+    """Odd array code nearest to the sampled value that the input is expected to give, within +-511.
+
+    The top plates' parasitic capacitance makes the sampled value about 3.75% larger than the input in
+    array LSB, so an ideal code would leave a residue of up to 17 LSB at the ends, with the
+    preamplifier steered far from its state at the last decisions.
+    """
+    expected = np.asarray(input_lsb, dtype=float) * gain
+    codes = 2 * np.floor(expected / 2) + 1
     return np.clip(codes, -511, 511).astype(int)
 
 

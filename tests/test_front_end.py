@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from measure.front_end import (FULL_SCALE_LSB, MeasurementError, harmonics_dbc, largest_bow_lsb,
-                               level_code, level_lsb, residues_lsb, sampled_curve, sfdr_dbc,
-                               read_window_ns)
+from measure.front_end import (EXPECTED_GAIN, FULL_SCALE_LSB, MeasurementError, harmonics_dbc,
+                               largest_bow_lsb, level_code, level_lsb, residues_lsb, sampled_curve,
+                               sfdr_dbc, read_window_ns)
 
 AMPLITUDE = FULL_SCALE_LSB * 10 ** (-1 / 20)
 
@@ -60,10 +60,20 @@ def test_bow_is_taken_from_the_end_point_line():
 
 def test_codes_are_odd_and_leave_one_lsb():
     inputs = level_lsb()
-    codes = level_code(inputs)
+    codes = level_code(inputs, gain=1.0)
     assert np.all(codes % 2 == 1)
     assert np.all(np.abs(codes) <= 511)
     assert np.all(np.abs(inputs - codes) == 1)
+
+
+def test_codes_follow_the_expected_gain_and_clip():
+    inputs = level_lsb()
+    codes = level_code(inputs)
+    inside = np.abs(inputs * EXPECTED_GAIN) < 511
+    assert np.all(codes % 2 == 1)
+    assert np.all(np.abs(inputs[inside] * EXPECTED_GAIN - codes[inside]) <= 1)
+    assert list(codes[[0, -1]]) == [-511, 511]
+    assert level_code([100.0, -100.0], gain=1.07).tolist() == [107, -107]
 
 
 def test_sampled_curve_adds_code_and_residue_with_sign():

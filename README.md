@@ -31,56 +31,21 @@ resistor from vdd, so no stability or start-up row applies. A change that adds e
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on signoff/frisar.toml,
-signoff/cdac.toml and signoff/crossings.toml). The CDAC is its extracted layout in every bench of
-signoff/frisar.toml and signoff/crossings.toml, and every other block is its schematic. The locked corners are tt (1.8 V, 27 C),
+The datasheet (doc/datasheet.md) gives every figure at every corner, the main curves and the power
+breakdown. Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on
+signoff/frisar.toml, signoff/cdac.toml and signoff/crossings.toml). The CDAC is its extracted layout in
+every bench, and every other analog block is its schematic. The locked corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst
 corner is given.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| levels_typical, 16 levels against the end-point fit | ±2 LSB | 1.4 LSB | tt | extracted CDAC, other blocks schematic, logic in d_cosim |
-| levels, same at every corner | ±2 LSB | 1.4 LSB | tt | same |
-| comparator_noise, input-referred, through comparator_input | 0.6 mV rms | 0.31 mV rms | ff_hot | schematic, .noise estimate |
-| cdac_dnl_mid, sigma of 30 mismatch samples | 0.3 LSB | 0.029 LSB | tt | extracted CDAC |
-| logic_bench failures | 0 | 0 | RTL | Icarus, ideal front end |
-| logic_reset, unknown outputs | 0 | 0 | RTL | Icarus |
-| power, vdd and vref of the core | 400 µW with the logic | 88.0 µW | tt | extracted CDAC, other blocks schematic; logic power not included yet |
-| model_agreement, sfdr, small_tone_spur, sndr, sfdr_mismatch, small_tone_spur_mismatch | | not measured | | the model is not built |
-| flow rows | | not measured | | the flow is not run |
+RESULTS_TABLE
 
-We add rows of our own for the plan's block targets (signoff/frisar.toml):
+The model rows come from the real-number model (model/frisar_model.sv) around the unchanged
+frisar_logic. At each corner and mismatch sample the model bench first runs the front_end, cdac_dnl,
+dither, comparator_offset and comparator_noise decks of that corner or sample, and the model takes
+their curve, weights, dither plate voltages, offset and noise. The comparator noise is an estimate from
+two .noise runs, because ngspice has no periodic noise analysis.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| front_end_sfdr, largest harmonic of a -1 dBFS sine through the sampled-charge curve | at least 74 dBc | 79.4 dBc | ff_hot | extracted CDAC, other blocks schematic |
-| comparator_offset, mean ± 3 sigma of 30 mismatch samples | ±15 mV | -11.4 to +9.5 mV | tt | schematic |
-| comparator_input_resistance, each gate over 0.05 to 1.75 V | 3 kΩ | 2.14 kΩ | ss_cold | schematic |
-| levels_common_mode, end and middle levels at 0.8 and 1.0 V common mode | ±2 LSB | 0.80 LSB | tt, 0.8 and 1.0 V | extracted CDAC |
-| comparator_noise_target at 0.8, 0.9 and 1.0 V | 0.35 mV rms | 0.31 mV rms | ff_hot, 0.8 V | schematic, .noise estimate |
-| comparator_errors, ±0.5 LSB and full-scale inputs | 0 | 0 | every corner | schematic |
-| comparator_decision_time | 10 ns | 0.64 ns | ss_cold | schematic |
-| dither_settling, plate against its tap 31 ns after apply | 1 mV | 0.71 mV | ss_cold | schematic |
-| dither_return, plates at vss before sampling | 0.1 mV | 0.00007 mV | ff_hot | schematic |
-| bottom_plate_return, referred to the top plates at the sampling instant | 0.05 LSB | 0.014 LSB | ff_hot | extracted CDAC |
-| sampling_switch_resistance, 0.05 to 1.75 V | 100 Ω | 63 Ω | ff_hot | schematic |
-| sampling_switch_drive, Vgs as a share of vdd | at least 0.9 | 0.93 | ff_hot | schematic |
-
-The front_end bench samples 33 DC levels through the real switches, applies each level's code and
-reads the residue just before the last decision. On the extracted array its curve bows by 0.21, 0.18
-and 0.44 LSB at tt, ss_cold and ff_hot, with the third harmonic the largest at -82.0, -89.5 and
--79.4 dBc. As first landed, the same bench gave -60.7 dBc at tt and -58.7 dBc at ff_hot on the
-schematic. The 12-conversion mean codes of the whole converter (`make levels-mean`, schematic) now lie
-within ±0.15 LSB of their best line at tt. doc/design_notes.md has the causes and the attempts.
-
-signoff/crossings.toml runs the blocks' shortest benches, front_end and levels_common_mode's bench at
-0.9 V at four crossings of the specification's ranges: ss at 1.89 V and -40 C, ff at 1.71 V and 85 C,
-and each process corner with the passives of the other side. All its rows are met. The worst are
-0.53 LSB for the levels, 79.3 dBc for front_end_sfdr (ss at 1.89 V and -40 C), 0.32 mV rms of
-comparator noise and 68 Ω of switch resistance.
-
-The comparator noise is an estimate from two .noise runs, because ngspice has no periodic noise
-analysis. The core draws 59.2 µW from vdd and 28.8 µW from vref at tt (power bench, 8 conversions).
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
 prints.
 
@@ -106,30 +71,42 @@ trunks. The cell measures 161 × 139 µm.
 
 ## Set-up and tests
 
-On a fresh machine with the sky130A PDK under $PDK_ROOT, ngspice 45 with d_cosim and Icarus, Magic,
-Netgen, KLayout, and `signoff` on the PATH:
+On a fresh machine with the sky130A PDK under $PDK_ROOT, ngspice 45 with d_cosim and Icarus, Verilator 5,
+Magic, Netgen, KLayout, the OpenROAD flow scripts under $FLOW_HOME with openroad, Yosys (read_slang built
+in) and OpenSTA (`sta`), and `signoff` on the PATH:
 
     make            # builds, then converts the 16 levels at tt and prints the codes and max_error_lsb
     make check      # tests, then signoff run on every configuration in signoff/, side by side
 
-Both create a Python venv with numpy, scipy and pytest in build/venv, and `make build` draws the CDAC
-into build/layout/cdac.gds. CI runs `.ci/run`, which installs make and python3-venv where they are
-missing, runs `make check` and prints signoff/pending.
+Both create a Python venv with numpy, scipy, matplotlib and pytest in build/venv. `make build` also
+compiles the d_cosim image of the logic, builds the model, draws the CDAC into build/layout/cdac.gds and
+runs the logic through the stock OpenROAD flow into build/flow (about 2 CPU minutes). CI runs
+`.ci/run`, which installs make and python3-venv where they are missing, checks for the other tools,
+runs `make check` and prints signoff/pending.
+
+The model is compiled with Verilator (one thread, -O2), because its long records are 64 × 16384
+conversions of 16 clocks on two channels. One such run takes about 10 s. Icarus stays the simulator of
+the logic's own benches and of d_cosim.
 
 | target | what it does |
 |---|---|
-| `make levels CORNER=ss_cold` | the 16-level run at one corner |
-| `make levels-mean CORNER=tt` | 12 conversions a level, mean codes and residuals in build/levels_mean_tt.txt (about 25 CPU minutes, not in CI) |
+| `make levels CORNER=ss_cold` | the 16-level run at one corner, with the model's codes beside the transistors' |
+| `make levels-mean CORNER=tt` | 12 conversions a level, mean codes of the transistors and the model in build/ (about 35 CPU minutes, not in CI) |
+| `make model-check` | the same at tt and ff_hot side by side, and the largest difference of the mean codes |
+| `make spectra CORNER=tt` | dither-on and dither-off spectra at -1 and -40 dBFS, a code-density run and the front-end curve, as PNGs in doc/ |
+| `make cross-spectra CORNER=tt` | the two channels' cross-spectrum against their auto-spectra over 1 to 64 records, as a PNG in doc/ |
+| `make model` | the Verilator build of the model |
+| `make flow` | frisar_logic through the stock OpenROAD flow, then OpenSTA at the slow and fast corners |
 | `make layout` | the CDAC layout, from layout/cdac.tcl in Magic |
 | `make render` | doc/cdac_layout.png from the layout, through KLayout's Python module |
+
+The PNGs in doc/ are made by these targets and committed. Each names its run in its title.
 
 `signoff` is the project's sign-off tool and a requirement of the project. Its last line is its
 verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict of
 signoff/frisar.toml is SIGNOFF OPEN. signoff/cdac.toml and signoff/crossings.toml end SIGNOFF PASS.
 
-The three configurations run side by side. `.ci/run` took 23 and 24 minutes of wall time on 8 cores
-in two clean-clone runs. The levels bench takes 11.7 to 12.6 CPU minutes a corner on the extracted
-array, more than the 6 minutes aimed at (see doc/design_notes.md and signoff/pending).
+The three configurations run side by side. CI_TIME
 
 ## Files
 
@@ -138,8 +115,11 @@ array, more than the 6 minutes aimed at (see doc/design_notes.md and signoff/pen
 | cells/ | one SPICE subcircuit a block; frisar_core.spice is the parent with the estimated wiring between blocks; cdac.spice is generated by scripts/gen_cdac.py |
 | layout/ | cdac.tcl, the Magic script that draws the CDAC |
 | rtl/ | frisar_logic, the SAR sequencer and the LFSR |
-| benches/ | ngspice decks, the converter benches (Python around ngspice), the logic benches and the d_cosim include; front_end.sp is generated by scripts/gen_front_end.py |
-| measure/ | end-point fit, plate and front-end curve measurements, with tests in tests/ |
+| model/ | the real-number model, its testbench and model/run.py, which runs it |
+| flow/ | the OpenROAD flow's configuration, SDC and script, and the corner timing of OpenSTA |
+| benches/ | ngspice decks, the converter, model, power and flow benches (Python around the tools), the logic benches and the d_cosim include; front_end.sp is generated by scripts/gen_front_end.py |
+| measure/ | end-point fit, plate, front-end, parameter, spectrum, linearity, flow-report and logic-power measurements, with tests in tests/ |
+| scripts/ | generators, the plots of doc/ (plot_spectra.py) and the datasheet's results table (results_table.py) |
 | signoff/ | frisar.toml, cdac.toml, crossings.toml, the locked limits and the pending list |
-| tests/cases/ | the planted faults and the logic's test patches |
-| doc/ | design review, design notes and the layout picture |
+| tests/cases/ | the planted faults, the test patches and the test inputs |
+| doc/ | datasheet, design review, design notes and the plots |
