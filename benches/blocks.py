@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,6 +73,13 @@ def front_end_curve(vref):
 def parameters(noise=True):
     """Run the block decks of this corner or sample and return the model's parameters."""
     vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
+    # front_end takes as long as the other decks together, so it runs beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        curve = pool.submit(front_end_curve, vref)
+        return block_parameters(vref, noise, curve)
+
+
+def block_parameters(vref, noise, curve):
     try:
         _, log = run_block("cdac_dnl", "benches/cdac_dnl.sp")
         array = read_figures(log, [f"err{bit}_lsb" for bit in range(9)] + ["errd_lsb", "span_ratio"], "cdac_dnl")
@@ -83,7 +91,6 @@ def parameters(noise=True):
         if noise:
             _, log = run_block("comparator_noise", "benches/comparator_noise.sp")
             noise_mv = read_figures(log, ["vn_rms_mv"], "comparator_noise")["vn_rms_mv"]
-        curve = front_end_curve(vref)
-        return model_parameters(array, plates, curve, offset, noise_mv, vref)
+        return model_parameters(array, plates, curve.result(), offset, noise_mv, vref)
     except (MeasurementError, OSError) as error:
         raise SystemExit(f"model parameters: {error}")

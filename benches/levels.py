@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,7 +50,14 @@ def cubic_harmonics_dbc(fractions, residuals, tone_dbfs=-1.0):
 def main():
     options = arguments()
     fractions = level_fractions()
-    run, groups, errors = convert_levels(fractions, options.per_level, options.discard)
+    # The model's block runs go beside the converter's, which takes three times as long
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_parameters = None if options.no_model else pool.submit(parameters, noise=False)
+        run, groups, errors = convert_levels(fractions, options.per_level, options.discard)
+        report(run, fractions, groups, errors, options, model_parameters)
+
+
+def report(run, fractions, groups, errors, options, model_parameters):
     table = ["level  fraction  codes        error_lsb"]
     for index, (fraction, codes, level_errors) in enumerate(zip(fractions, groups, errors)):
         table.append(f"{index:5d}  {fraction:+.4f}  {' '.join(f'{c:4d}' for c in codes)}  "
@@ -66,17 +74,17 @@ def main():
         print(f"mean_cubic_hd3_dbc = {third:.1f}")
     print(f"gain = {gain(groups):.5f}")
     print(f"max_error_lsb = {max_error_lsb(groups, fractions):.3f}")
-    if not options.no_model:
-        compare_model(run, fractions, groups, options)
+    if model_parameters is not None:
+        compare_model(run, fractions, groups, options, model_parameters.result())
 
 
-def compare_model(run, fractions, groups, options):
+def compare_model(run, fractions, groups, options, values):
     """The model with its noise off, on the same conversions and LFSR sequence, against every kept code."""
     level_ns = (options.per_level + options.discard) * CONVERSION_NS
     try:
         rows = read_codes(run / "codes.txt")
         inputs = level_inputs_lsb(rows, fractions, START_NS, level_ns)
-        params = write_parameters(run / "model_parameters.txt", parameters(noise=False))
+        params = write_parameters(run / "model_parameters.txt", values)
         codes = run_model(run / "model", inputs, params, noise=False)
         model_rows = [(index, time_ns, int(code)) for (index, time_ns, _), code in zip(rows, codes)]
         model_groups = group_by_level(model_rows, START_NS, level_ns, options.per_level, options.discard,

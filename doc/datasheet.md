@@ -55,4 +55,79 @@ settles in the high half (31 ns).
 
 valid is high in cycle 0 of the next conversion. The first conversion after reset is not dithered.
 
-RESULTS
+## Results
+
+The table holds every row of signoff/frisar.toml at the three locked corners, from the clean-clone
+CI run named below. A row under mismatch shows its samples' range and its judged statistic. The
+"source" column says whether a figure comes from the model, the transistors (schematic blocks with
+the extracted CDAC) or the routed logic. The table is made by scripts/results_table.py from that
+run's spec/values.csv and report.json.
+
+RESULTS_TABLE
+
+The comparator noise is an estimate from two .noise runs, because ngspice has no periodic noise
+analysis. The model's own noise takes that estimate. The model's SNDR therefore holds the comparator's
+noise only as far as the .noise estimate holds it.
+
+## Averaged spectra
+
+![Averaged spectra with dither on and off](spectra_tt.png)
+
+`make spectra CORNER=tt` (model, parameters from the block runs at tt) gives 16 averaged records of
+4096 points at −1 and −40 dBFS, with dither on and off.
+
+SPECTRA_TABLE
+
+With dither off, the −40 dBFS tone leaves a comb of quantization harmonics, the largest at SPUR_OFF
+dBFS. With dither on they fall into the floor, and the largest bin is SPUR_ON dBFS. At −1 dBFS the
+third harmonic of the front end's bow is the largest spur either way.
+
+## Second channel
+
+![Cross-spectrum of two channels](cross_spectra_tt.png)
+
+Two model channels convert one input, the second with its LFSR started at SECOND_CHANNEL_SEED
+(23'h211080), 2^20 conversions from the first. `make cross-spectra CORNER=tt` averages their
+cross-spectrum over 1 to 64 records of 16384 points at −40 dBFS. The cross floor falls CROSS_DROP dB
+from 1 to 64 records, as two uncorrelated channels should (8.5 dB for the mean magnitude), while each
+channel's auto-spectrum floor stays where it is. A second channel started half a period of
+conversions away shares two of the four code bits, and its cross floor falls only 6.5 dB
+(tests/test_model.py).
+
+## Linearity
+
+![INL and DNL of the model](linearity_tt.png)
+
+A code-density run of the model at tt (`make spectra`, 2^20 conversions of a sine at +0.2 dBFS, dither
+and noise on) gives DENSITY. The INL is the front end's bow with the array's own errors on top.
+
+![Front-end curve](front_end_tt.png)
+
+The front-end curve is the sampled value of 33 DC levels against the line through its end points, as
+the model takes it (blue) and as the front_end bench prints it (orange). The bench scales its
+residue by vref/512 instead of the array's own LSB.
+
+## Model against the transistors
+
+MODEL_CHECK
+
+## Power
+
+Power at tt and 1 MS/s, from the power bench of the CI run (eight conversions, the core on
+transistors with the extracted CDAC, the logic's power from OpenSTA on the routed netlist with the
+activity of the same conversions).
+
+POWER_TABLE
+
+## Layout
+
+![CDAC layout](cdac_layout.png)
+
+The CDAC is drawn in Magic (layout/cdac.tcl): 32 rows of 32 units of 2 × 2 µm cap_mim_m3_1 in common
+centroid, with a dummy ring, 161 × 139 µm. It has no DRC error and matches its schematic
+(`signoff run signoff/cdac.toml`). The other blocks are schematics, and the logic is routed by the
+stock OpenROAD flow (FLOW_FIGURES).
+
+## Not met
+
+LEVELS_CPU

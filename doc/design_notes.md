@@ -698,3 +698,19 @@ With ideal parameters and 0.1 LSB of noise, 64 × 4096 points at −40 dBFS, the
 8.46 dB from 1 to 64 records. A copy of the model whose second channel starts 2^22 conversions from
 the first (tests/cases/second_channel_naive_seed.patch) falls by only 6.46 dB, so the row
 cross_spectrum_drop (7.5 to 9.5 dB) fails it (tests/test_model.py).
+
+### Model against the transistors' mean codes
+
+`make model-check` compares the mean code of 12 conversions a level from the transistors and from the
+model on the same dither codes, at tt and ff_hot. The mean codes must agree within ±0.15 LSB.
+
+- **Attempt 1: the residue scale.** As first built, the largest difference was 0.917 LSB at tt and
+  0.417 LSB at ff_hot. Bounding the sampled value of each level from its twelve codes and dither
+  codes showed a smooth error of about 2% of the front_end residue, up to 0.4 LSB at the ends
+  (transistors below the model at −480 LSB, above it at +480 LSB). The front_end bench applied each
+  level's ideal code, and with the front end's gain of 1.0375 that leaves a residue of up to 17 LSB
+  at the ends. That residue is scaled by cdac_dnl's LSB, whose deck loads each top plate with 25 fF
+  in place of the comparator and the off switch, and it is read with the preamplifier steered far
+  from its state at the last decisions. The bench now applies the odd code nearest to the input
+  times 1.0375 (the levels bench's gain at tt), so the residue stays within a few LSB at every level
+  it can reach.
