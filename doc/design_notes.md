@@ -714,3 +714,15 @@ model on the same dither codes, at tt and ff_hot. The mean codes must agree with
   from its state at the last decisions. The bench now applies the odd code nearest to the input
   times 1.0375 (the levels bench's gain at tt), so the residue stays within a few LSB at every level
   it can reach.
+
+- **Attempt 2: codes at the expected gain.** With the new codes the largest difference is 0.083 LSB
+  at tt and 0.250 LSB at ff_hot (`make model-check`, front_end at the same commit). At tt the
+  model now sits on the transistors. At ff_hot the front end's gain is 1.0448, so the residue at
+  ±416 LSB is still about 3 LSB, and the transistors lie up to 0.25 LSB below the model there at the
+  positive end and above it at the negative end. Scaled from the first attempt (0.4 LSB for a 17 LSB
+  residue) a 3 LSB residue should leave well under 0.1 LSB, so the residue alone does not explain
+  ff_hot, and we have not found the rest. The next step is a front_end bench in which the logic
+  itself finds each level's code through d_cosim, so that the residue is read under one LSB with the
+  preamplifier as balanced as at the last decisions. d_cosim's Icarus shim prints "time reversal"
+  errors after rejected time points, which void a plain deck, so that bench must be a command bench
+  like the converter's. The miss stands in signoff/pending as model_check.
