@@ -12,8 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import front_end  # noqa: E402
 from measure.levels import MeasurementError  # noqa: E402
-from measure.parameters import model_parameters, read_curve, read_figures, read_plates  # noqa: E402
-from measure.plates import read_wrdata  # noqa: E402
+from measure.parameters import model_parameters, read_figures, read_plates  # noqa: E402
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 
@@ -62,12 +61,7 @@ def run_block(name, deck):
 
 def front_end_curve(vref):
     folder, _ = run_block("front_end", "benches/front_end.sp")
-    time, waves = read_wrdata(folder / "front_end_wave.txt", ["vd"])
-    inputs = front_end.level_lsb()
-    outputs = front_end.sampled_curve(front_end.residues_lsb(time, waves["vd"], vref / 512),
-                                      front_end.level_code(inputs))
-    front_end.write_curve(folder / "front_end_curve.txt", inputs, outputs)
-    return read_curve(folder / "front_end_curve.txt")
+    return front_end.run_curve(folder, vref)
 
 
 def parameters(noise=True):

@@ -127,13 +127,18 @@ def write_curve(path, input_lsb, output_lsb):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main(folder):
+def run_curve(folder, vref):
+    """Input and sampled value of each level of one run, also written to front_end_curve.txt."""
     folder = Path(folder)
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
     time, waves = read_wrdata(folder / "front_end_wave.txt", ["vd"])
     inputs = level_lsb()
     outputs = sampled_curve(residues_lsb(time, waves["vd"], vref / 512), level_code(inputs))
     write_curve(folder / "front_end_curve.txt", inputs, outputs)
+    return inputs, outputs
+
+
+def main(folder):
+    inputs, outputs = run_curve(folder, float(os.environ.get("SIGNOFF_VREF", "1.5")))
     harmonics = harmonics_dbc(inputs, outputs)
     print(f"bow_lsb = {largest_bow_lsb(inputs, outputs):.4f}")
     print(f"sfdr_dbc = {-np.max(harmonics):.2f}")

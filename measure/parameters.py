@@ -103,17 +103,6 @@ def front_end_curve(input_lsb, sampled_lsb, weights, lsb, vref):
     return dac_lsb(codes, weights) + residue_volts / lsb
 
 
-def read_curve(path):
-    """Input and sampled columns of front_end_curve.txt."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (ValueError, OSError) as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if data.shape != (LEVELS, 3):
-        raise MeasurementError(f"{path}: expected {LEVELS} rows of three columns, got {data.shape}")
-    return data[:, 0], data[:, 1]
-
-
 # PARAMETER SET
 def model_parameters(array_figures, plates, curve, offset_mv, noise_mv, vref):
     """Everything the model reads, in LSB of the array's end-point fit."""

@@ -4,7 +4,7 @@ import pytest
 from measure.front_end import level_code, level_lsb
 from measure.levels import MeasurementError
 from measure.parameters import (array_weights, dac_lsb, dither_lsb, front_end_curve, lsb_volts,
-                                model_parameters, read_curve, read_figures, read_plates)
+                                model_parameters, read_figures, read_plates)
 
 VREF = 1.5
 ARRAY_NAMES = [f"err{bit}_lsb" for bit in range(9)] + ["errd_lsb", "span_ratio"]
@@ -123,15 +123,6 @@ def test_curve_adds_the_arrays_own_error():
     weights[8] += 0.5
     output = front_end_curve(inputs, codes.astype(float), weights, VREF / 512, VREF)
     assert output - codes == pytest.approx(np.where(((codes + 511) // 2) % 2 == 1, 0.5, -0.5))
-
-
-def test_short_curve_file_fails(tmp_path):
-    path = tmp_path / "front_end_curve.txt"
-    path.write_text("input_lsb  sampled_lsb  bow_lsb\n-512 -512 0\n512 512 0\n")
-    with pytest.raises(MeasurementError):
-        read_curve(path)
-    with pytest.raises(MeasurementError):
-        read_curve(tmp_path / "missing.txt")
 
 
 # WHOLE SET

@@ -76,10 +76,15 @@ noise only as far as the .noise estimate holds it.
 `make spectra CORNER=tt` (model, parameters from the block runs at tt) gives 16 averaged records of
 4096 points at −1 and −40 dBFS, with dither on and off.
 
-SPECTRA_TABLE
+| tone | dither | SFDR (dBc) | largest spur (dBFS) | SNDR (dB) |
+|---|---|---|---|---|
+| −1 dBFS | on | 77.4 | −78.1 | 58.0 |
+| −1 dBFS | off | 79.0 | −79.7 | 60.9 |
+| −40 dBFS | on | 48.9 | −88.6 | 18.9 |
+| −40 dBFS | off | 32.2 | −71.7 | 22.0 |
 
-With dither off, the −40 dBFS tone leaves a comb of quantization harmonics, the largest at SPUR_OFF
-dBFS. With dither on they fall into the floor, and the largest bin is SPUR_ON dBFS. At −1 dBFS the
+With dither off, the −40 dBFS tone leaves a comb of quantization harmonics, the largest at −71.7
+dBFS. With dither on they fall into the floor, and the largest bin is −88.6 dBFS. At −1 dBFS the
 third harmonic of the front end's bow is the largest spur either way.
 
 ## Second channel
@@ -88,7 +93,7 @@ third harmonic of the front end's bow is the largest spur either way.
 
 Two model channels convert one input, the second with its LFSR started at SECOND_CHANNEL_SEED
 (23'h211080), 2^20 conversions from the first. `make cross-spectra CORNER=tt` averages their
-cross-spectrum over 1 to 64 records of 16384 points at −40 dBFS. The cross floor falls CROSS_DROP dB
+cross-spectrum over 1 to 64 records of 16384 points at −40 dBFS. The cross floor falls 8.60 dB
 from 1 to 64 records, as two uncorrelated channels should (8.5 dB for the mean magnitude), while each
 channel's auto-spectrum floor stays where it is. A second channel started half a period of
 conversions away shares two of the four code bits, and its cross floor falls only 6.5 dB
@@ -99,7 +104,7 @@ conversions away shares two of the four code bits, and its cross floor falls onl
 ![INL and DNL of the model](linearity_tt.png)
 
 A code-density run of the model at tt (`make spectra`, 2^20 conversions of a sine at +0.2 dBFS, dither
-and noise on) gives DENSITY. The INL is the front end's bow with the array's own errors on top.
+and noise on) gives a largest DNL of 0.068 LSB and a largest INL of 0.270 LSB, with no missing code. The INL is the front end's bow with the array's own errors on top.
 
 ![Front-end curve](front_end_tt.png)
 
@@ -109,7 +114,22 @@ residue by vref/512 instead of the array's own LSB.
 
 ## Model against the transistors
 
-MODEL_CHECK
+With its noise off, the model converts the levels bench's conversions on the same dither codes, and
+the levels bench prints the largest code difference (row model_agreement). Single codes cannot show
+a bow under one LSB, so `make model-check` also compares the mean codes of 12 conversions a level
+at tt and ff_hot (transistors with the extracted CDAC, and the model from its own block runs), which
+must agree within ±0.15 LSB.
+
+| corner | largest mean-code difference | limit | result |
+|---|---|---|---|
+| tt | 0.083 LSB | ±0.15 LSB | met |
+| ff_hot | 0.250 LSB | ±0.15 LSB | missed |
+
+These come from `make model-check` on the commit that changed front_end's codes (the front end and
+model as in the CI run). The per-level differences at ff_hot (transistors less model) are +0.25,
++0.17, +0.17 and +0.08 LSB at −13/16, −11/16, −7/16 and −5/16 of full scale, −0.25 and −0.17 LSB at
++9/16 and +13/16, and zero at the other ten levels. The first build missed by 0.917 LSB (tt) and 0.417 LSB (ff_hot), and
+doc/design_notes.md has both attempts.
 
 ## Power
 
@@ -117,7 +137,16 @@ Power at tt and 1 MS/s, from the power bench of the CI run (eight conversions, t
 transistors with the extracted CDAC, the logic's power from OpenSTA on the routed netlist with the
 activity of the same conversions).
 
-POWER_TABLE
+| part | power (µW) |
+|---|---|
+| core, vdd (preamplifier, latch, switches, buffers) | 59.2 |
+| core, vref (dither ladder of 15.0 µA and reference charge) | 28.8 |
+| logic, flip-flops | 51.1 |
+| logic, clock tree | 35.5 |
+| logic, combinational | 13.4 |
+| total | 188.0, against 400 |
+
+The logic's 74 flip-flops take about 43 fJ each a clock.
 
 ## Layout
 
@@ -126,8 +155,14 @@ POWER_TABLE
 The CDAC is drawn in Magic (layout/cdac.tcl): 32 rows of 32 units of 2 × 2 µm cap_mim_m3_1 in common
 centroid, with a dummy ring, 161 × 139 µm. It has no DRC error and matches its schematic
 (`signoff run signoff/cdac.toml`). The other blocks are schematics, and the logic is routed by the
-stock OpenROAD flow (FLOW_FIGURES).
+stock OpenROAD flow (`make flow`, sky130hd at 16 MHz): 0 route violations, worst setup slack 1.354 ns (slow) and worst
+hold slack 0.176 ns (fast), both with a 5% derate, 74 flip-flops in 3,709 µm² of cells.
 
 ## Not met
 
-LEVELS_CPU
+Every row of the specification is met at every corner in the CI run. Two of our own aims are not,
+and both stand in signoff/pending:
+
+- The model's mean codes miss the transistors' by 0.250 LSB at ff_hot against ±0.15 LSB (above).
+- The levels bench takes 10.5 CPU minutes a corner in ngspice, plus its model comparison, against an
+  aim of 6 minutes.
