@@ -52,7 +52,8 @@ FLOW_REPORTS := build/flow/reports/sky130hd/frisar_logic/base
 
 flow: $(FLOW_REPORTS)/sta_fast.rpt
 
-$(FLOW_REPORTS)/sta_fast.rpt: $(RTL) flow/run_flow.sh flow/config.mk flow/frisar_logic.sdc flow/corner_timing.tcl
+$(FLOW_REPORTS)/sta_fast.rpt: $(RTL) flow/run_flow.sh flow/config.mk flow/frisar_logic.sdc flow/corner_timing.tcl \
+  flow/load_routed.tcl
 	mkdir -p build
 	sh flow/run_flow.sh > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
 

@@ -1,9 +1,4 @@
-read_liberty $env(LIBERTY)
-read_verilog $env(NETLIST)
-link_design frisar_logic
-read_spef $env(SPEF)
-read_sdc $env(SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] .. flow load_routed.tcl]
 
 # ACTIVITY
 read_vcd -scope frisar_logic_replay_tb/dut $env(VCD)

@@ -1,9 +1,4 @@
-read_liberty $env(LIBERTY)
-read_verilog $env(NETLIST)
-link_design frisar_logic
-read_spef $env(SPEF)
-read_sdc $env(SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load_routed.tcl]
 
 # DERATES
 # The SDC holds the same derates. They are set again here so that the report does not rest on it.
