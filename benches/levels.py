@@ -47,6 +47,11 @@ def cubic_harmonics_dbc(fractions, residuals, tone_dbfs=-1.0):
             20 * np.log10(abs(cubic) * amplitude ** 3 / 4 / fundamental))
 
 
+def publish(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def main():
     options = arguments()
     fractions = level_fractions()
@@ -62,12 +67,10 @@ def report(run, fractions, groups, errors, options, model_parameters):
     for index, (fraction, codes, level_errors) in enumerate(zip(fractions, groups, errors)):
         table.append(f"{index:5d}  {fraction:+.4f}  {' '.join(f'{c:4d}' for c in codes)}  "
                      + " ".join(f"{e:+.2f}" for e in level_errors))
-    (run / "levels.txt").write_text("\n".join(table) + "\n")
-    print("\n".join(table))
+    publish(run / "levels.txt", table)
     if options.means:
         lines, residuals = mean_table(fractions, groups)
-        (run / "levels_mean.txt").write_text("\n".join(lines) + "\n")
-        print("\n".join(lines))
+        publish(run / "levels_mean.txt", lines)
         print(f"mean_residual_max_lsb = {np.max(np.abs(residuals)):.3f}")
         second, third = cubic_harmonics_dbc(fractions, residuals)
         print(f"mean_cubic_hd2_dbc = {second:.1f}")
@@ -94,12 +97,10 @@ def compare_model(run, fractions, groups, options, values):
     table = ["level  fraction  model codes"]
     for index, (fraction, codes) in enumerate(zip(fractions, model_groups)):
         table.append(f"{index:5d}  {fraction:+.4f}  {' '.join(f'{c:4d}' for c in codes)}")
-    (run / "levels_model.txt").write_text("\n".join(table) + "\n")
-    print("\n".join(table))
+    publish(run / "levels_model.txt", table)
     if options.means:
         lines, _ = mean_table(fractions, model_groups)
-        (run / "levels_model_mean.txt").write_text("\n".join(lines) + "\n")
-        print("\n".join(lines))
+        publish(run / "levels_model_mean.txt", lines)
         difference = [np.mean(a) - np.mean(b) for a, b in zip(groups, model_groups)]
         print("mean code, transistors less model: " + " ".join(f"{d:+.3f}" for d in difference))
         print(f"mean_model_difference_lsb = {np.max(np.abs(difference)):.3f}")
