@@ -22,6 +22,14 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenSTA",
 }
+# Figures that a bench prints from another part of its run than its main figure
+FIGURE_SOURCES = {
+    "power.return_lsb": "transistors, extracted CDAC, logic in d_cosim",
+}
+
+
+def source(figure):
+    return FIGURE_SOURCES.get(figure, SOURCES.get(figure.split(".")[0], "schematic"))
 
 
 def rows(config):
@@ -76,7 +84,6 @@ def table(config, values_path, report_path):
             raise SystemExit(f"{values_path}: no value for row {row['name']}")
         numbers = [value for _, value in found]
         typical = [value for where, value in found if where == "tt"]
-        bench = row["figure"].split(".")[0]
         stretch = " (stretch)" if row.get("stretch") else ""
         middle = f"{typical[0]:.4g}" if typical else ""
         if "statistic" in row:
@@ -85,7 +92,7 @@ def table(config, values_path, report_path):
             middle = f"{row['statistic']} {judged[row['name']]:.4g}"
         samples = f", {row['samples']} samples" if "samples" in row else ""
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {min(numbers):.4g} | {middle} | "
-                     + f"{max(numbers):.4g} | {row.get('unit', '')} | {SOURCES.get(bench, 'schematic')}"
+                     + f"{max(numbers):.4g} | {row.get('unit', '')} | {source(row['figure'])}"
                      + f"{samples} |")
     return "\n".join(lines)
 

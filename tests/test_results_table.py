@@ -22,6 +22,11 @@ def test_row_over_samples_shows_its_statistic():
     assert lines()[3].endswith("extracted CDAC, 2 samples |")
 
 
+def test_source_follows_the_figure_before_the_bench():
+    assert lines()[4].endswith("| LSB | transistors, extracted CDAC, logic in d_cosim |")
+    assert lines()[5].endswith("| uW | transistors and routed logic (OpenSTA) |")
+
+
 def test_missing_row_or_report_fails(tmp_path):
     short = tmp_path / "values.csv"
     short.write_text("row,where,value,unit,netlist\nsfdr,tt,78.3,dBc,schematic\n")

@@ -11,3 +11,15 @@ samples = 2
 statistic = "sigma"
 max = 0.3
 unit = "LSB"
+
+[[spec]]
+name = "bottom_plate_return"
+figure = "power.return_lsb"
+max = 0.05
+unit = "LSB"
+
+[[spec]]
+name = "power"
+figure = "power.total_uw"
+max = 400
+unit = "uW"
