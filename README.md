@@ -33,12 +33,48 @@ resistor from vdd, so no stability or start-up row applies. A change that adds e
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, the main curves and the power
 breakdown. Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on
-signoff/frisar.toml, signoff/cdac.toml and signoff/crossings.toml). The CDAC is its extracted layout in
+signoff/frisar.toml, signoff/cdac.toml and signoff/crossings.toml): the clean-clone `.ci/run` of commit 506d3b4 on 2026-12-23 (28 min 40 s wall, 171 CPU minutes, verdict SIGNOFF PASS on all three configurations). The CDAC is its extracted layout in
 every bench, and every other analog block is its schematic. The locked corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst
 corner is given.
 
-RESULTS_TABLE
+| row | limit | least | at tt | greatest | unit | source |
+|---|---|---|---|---|---|---|
+| levels_typical | ≤ 2 | 1.4 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| levels | ≤ 2 | 0.867 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| model_agreement | ≤ 1 | 0 | 1 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| comparator_noise | ≤ 0.6 | 0.193 | 0.2444 | 0.3057 | mV rms | schematic, .noise estimate |
+| cdac_dnl_mid | ≤ 0.3 | 0.0286 | sigma 0.0286 | 0.0286 | LSB | extracted CDAC, 30 samples |
+| sfdr | ≥ 68 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur | ≤ -80 | -88.66 | -88.61 | -88.28 | dBFS | model, parameters from block runs (extracted CDAC) |
+| sndr | ≥ 55 | 57.95 | 58.03 | 58.14 | dB | model, parameters from block runs (extracted CDAC) |
+| sfdr_mismatch | ≥ 68 | 73.76 |  | 78.92 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
+| small_tone_spur_mismatch | ≤ -80 | -88.96 |  | -85.36 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
+| sfdr_stretch (stretch) | ≥ 75 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur_stretch (stretch) | ≤ -90 | -95.94 | -95.83 | -95.73 | dBFS | model, parameters from block runs (extracted CDAC) |
+| power | ≤ 400 | 188.1 | 188.1 | 188.1 | uW | transistors and routed logic (OpenSTA) |
+| logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
+| logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
+| flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed logic, OpenSTA |
+| flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
+| flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
+| levels_common_mode | ≤ 2 | 0 |  | 0.8 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.6 | 8.6 | dB | model, parameters from block runs (extracted CDAC) |
+| front_end_sfdr | ≥ 74 | 76.6 | 78.9 | 84.58 | dBc | schematic blocks, extracted CDAC |
+| comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | schematic |
+| comparator_noise_common_mode | ≤ 0.6 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
+| comparator_noise_target | ≤ 0.35 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
+| comparator_errors | ≤ 0 | 0 |  | 0 |  | schematic |
+| comparator_decision_time | ≤ 10 | 0.36 |  | 0.64 | ns | schematic |
+| comparator_offset | ≥ -15 and ≤ 15 | -11.37 | 3sigma -11.37 | 9.496 | mV | schematic, 30 samples |
+| dither_settling | ≤ 1 | 0.6013 | 0.6501 | 0.707 | mV | schematic |
+| dither_return | ≤ 0.1 | 4.645e-08 | 3.967e-07 | 7.124e-05 | mV | schematic |
+| bottom_plate_return | ≤ 0.05 | 0.0011 | 0.0011 | 0.0136 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| sampling_switch_resistance | ≤ 100 | 56.26 | 57.63 | 62.71 | ohm | schematic |
+| sampling_switch_drive | ≥ 0.9 | 0.9291 | 0.9515 | 0.9601 |  | schematic |
+
+The table is the datasheet's, made by scripts/results_table.py from that run's spec/values.csv and
+report.json.
 
 The model rows come from the real-number model (model/frisar_model.sv) around the unchanged
 frisar_logic. At each corner and mismatch sample the model bench first runs the front_end, cdac_dnl,
@@ -103,10 +139,12 @@ the logic's own benches and of d_cosim.
 The PNGs in doc/ are made by these targets and committed. Each names its run in its title.
 
 `signoff` is the project's sign-off tool and a requirement of the project. Its last line is its
-verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict of
-signoff/frisar.toml is SIGNOFF OPEN. signoff/cdac.toml and signoff/crossings.toml end SIGNOFF PASS.
+verdict, and only SIGNOFF PASS is signed off. All three configurations end SIGNOFF PASS. The rows
+in signoff/pending are the project's own aims, whose keys signoff does not judge, so they do not
+open its verdict; CI prints them.
 
-The three configurations run side by side. CI_TIME
+The three configurations run side by side. The clean-clone `.ci/run` of commit 506d3b4 took 28 min
+40 s of wall time and 171 CPU minutes, against an aim of 30 minutes.
 
 ## Files
 

@@ -58,12 +58,45 @@ valid is high in cycle 0 of the next conversion. The first conversion after rese
 ## Results
 
 The table holds every row of signoff/frisar.toml at the three locked corners, from the clean-clone
-CI run named below. A row under mismatch shows its samples' range and its judged statistic. The
+CI run of commit 506d3b4 on 2026-12-23. A row under mismatch shows its samples' range and its judged statistic. The
 "source" column says whether a figure comes from the model, the transistors (schematic blocks with
 the extracted CDAC) or the routed logic. The table is made by scripts/results_table.py from that
 run's spec/values.csv and report.json.
 
-RESULTS_TABLE
+| row | limit | least | at tt | greatest | unit | source |
+|---|---|---|---|---|---|---|
+| levels_typical | ≤ 2 | 1.4 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| levels | ≤ 2 | 0.867 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| model_agreement | ≤ 1 | 0 | 1 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| comparator_noise | ≤ 0.6 | 0.193 | 0.2444 | 0.3057 | mV rms | schematic, .noise estimate |
+| cdac_dnl_mid | ≤ 0.3 | 0.0286 | sigma 0.0286 | 0.0286 | LSB | extracted CDAC, 30 samples |
+| sfdr | ≥ 68 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur | ≤ -80 | -88.66 | -88.61 | -88.28 | dBFS | model, parameters from block runs (extracted CDAC) |
+| sndr | ≥ 55 | 57.95 | 58.03 | 58.14 | dB | model, parameters from block runs (extracted CDAC) |
+| sfdr_mismatch | ≥ 68 | 73.76 |  | 78.92 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
+| small_tone_spur_mismatch | ≤ -80 | -88.96 |  | -85.36 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
+| sfdr_stretch (stretch) | ≥ 75 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur_stretch (stretch) | ≤ -90 | -95.94 | -95.83 | -95.73 | dBFS | model, parameters from block runs (extracted CDAC) |
+| power | ≤ 400 | 188.1 | 188.1 | 188.1 | uW | transistors and routed logic (OpenSTA) |
+| logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
+| logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
+| flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed logic, OpenSTA |
+| flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
+| flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
+| levels_common_mode | ≤ 2 | 0 |  | 0.8 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.6 | 8.6 | dB | model, parameters from block runs (extracted CDAC) |
+| front_end_sfdr | ≥ 74 | 76.6 | 78.9 | 84.58 | dBc | schematic blocks, extracted CDAC |
+| comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | schematic |
+| comparator_noise_common_mode | ≤ 0.6 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
+| comparator_noise_target | ≤ 0.35 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
+| comparator_errors | ≤ 0 | 0 |  | 0 |  | schematic |
+| comparator_decision_time | ≤ 10 | 0.36 |  | 0.64 | ns | schematic |
+| comparator_offset | ≥ -15 and ≤ 15 | -11.37 | 3sigma -11.37 | 9.496 | mV | schematic, 30 samples |
+| dither_settling | ≤ 1 | 0.6013 | 0.6501 | 0.707 | mV | schematic |
+| dither_return | ≤ 0.1 | 4.645e-08 | 3.967e-07 | 7.124e-05 | mV | schematic |
+| bottom_plate_return | ≤ 0.05 | 0.0011 | 0.0011 | 0.0136 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| sampling_switch_resistance | ≤ 100 | 56.26 | 57.63 | 62.71 | ohm | schematic |
+| sampling_switch_drive | ≥ 0.9 | 0.9291 | 0.9515 | 0.9601 |  | schematic |
 
 The comparator noise is an estimate from two .noise runs, because ngspice has no periodic noise
 analysis. The model's own noise takes that estimate. The model's SNDR therefore holds the comparator's
