@@ -151,7 +151,10 @@ with 12 conversions a level at tt and ff_hot. A second reading of the changed pl
        the residue in another comparator state could return a flat curve.
      - high
      - The front_end curve was checked once against the transistors' 12-conversion mean codes at tt and
-       ff_hot, with each conversion's own dither code.
+       ff_hot, with each conversion's own dither code; on commit 4724eb1 a shift of at most 0.10 LSB
+       (ff_hot) and 0.04 LSB (tt) of the model's input gives every level all its codes. The model's
+       mean codes are within ±0.15 LSB of the transistors' at tt (0.083 LSB) and miss at ff_hot (0.167
+       LSB after three attempts, signoff/pending model_check).
      - doc/design_notes.md (front end, check against the transistors), `make levels-mean` and
        `make model-check`, recorded in doc/datasheet.md.
    * - M3

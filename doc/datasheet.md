@@ -156,13 +156,15 @@ must agree within ±0.15 LSB.
 | corner | largest mean-code difference | limit | result |
 |---|---|---|---|
 | tt | 0.083 LSB | ±0.15 LSB | met |
-| ff_hot | 0.250 LSB | ±0.15 LSB | missed |
+| ff_hot | 0.167 LSB | ±0.15 LSB | missed |
 
-These come from `make model-check` on the commit that changed front_end's codes (the front end and
-model as in the CI run). The per-level differences at ff_hot (transistors less model) are +0.25,
-+0.17, +0.17 and +0.08 LSB at −13/16, −11/16, −7/16 and −5/16 of full scale, −0.25 and −0.17 LSB at
-+9/16 and +13/16, and zero at the other ten levels. The first build missed by 0.917 LSB (tt) and 0.417 LSB (ff_hot), and
-doc/design_notes.md has both attempts.
+These come from `make model-check` on commit 4724eb1, the front end and model as in the CI run
+(transistors with the extracted CDAC and schematic blocks, against the model). The per-level
+differences (transistors less model) are −0.083 LSB at −15/16 of full scale at tt, and +0.083 and
++0.167 LSB at +11/16 and +15/16 at ff_hot; the other levels agree exactly. One differing code in
+twelve moves a level by 0.083 LSB. Three attempts, from 0.917/0.417 LSB (tt/ff_hot) to 0.083/0.250
+and then 0.083/0.167 LSB, are in doc/design_notes.md; the last found that front_end at ngspice's
+default reltol carried a 0.04% gain error in the sampled charge at ff_hot.
 
 ## Power
 
@@ -196,6 +198,6 @@ hold slack 0.176 ns (fast), both with a 5% derate, 74 flip-flops in 3,709 µm² 
 Every row of the specification is met at every corner in the CI run. Two of our own aims are not,
 and both stand in signoff/pending:
 
-- The model's mean codes miss the transistors' by 0.250 LSB at ff_hot against ±0.15 LSB (above).
+- The model's mean codes miss the transistors' by 0.167 LSB at ff_hot against ±0.15 LSB (above), after three attempts.
 - The levels bench takes 10.5 CPU minutes a corner in ngspice, plus its model comparison, against an
   aim of 6 minutes.

@@ -731,3 +731,30 @@ model on the same dither codes, at tt and ff_hot. The mean codes must agree with
   preamplifier as balanced as at the last decisions. d_cosim's Icarus shim prints "time reversal"
   errors after rejected time points, which void a plain deck, so that bench must be a command bench
   like the converter's. The miss stands in signoff/pending as model_check.
+
+- **Attempt 3: the front_end deck's time-step accuracy.** A levels_mean run at ff_hot on commit
+  506d3b4 gave the same 0.250 LSB. For each level, a sweep of the model's input (steps of 0.02 LSB,
+  same dither codes) found the shifts at which all 12 model codes equal the transistors': +0.04 to
+  +0.32 LSB at −13/16 of full scale, +0.10 to +0.20 at −11/16, −0.20 to −0.10 at +9/16 and −0.22 to
+  −0.12 at +13/16, and near zero in the middle. That is a gain error of about 0.04% (3 fF of 8 pF),
+  with the model's gain the larger. Two causes were tried and ruled out in scratch runs: front_end
+  codes at ff_hot's own gain of 1.0448 moved the curve by 0.06 LSB at most and left 0.250 LSB; the
+  converter deck at reltol 1e-3 without device bypass (its own options are 2e-3 with bypass) gave
+  the same first 39 codes. front_end at reltol 1e-4 in place of the default 1e-3 moved its curve
+  by +0.20 LSB at −512 LSB and −0.21 LSB at +512 LSB, nearly a straight line: at 1e-3 the sampled
+  charge carried the gain error. With that curve the model's mean codes of the same ff_hot run
+  differ by 0.167 LSB at +15/16 and 0.083 LSB at +11/16 of full scale and by nothing at the other
+  14 levels. front_end now runs at reltol 1e-4; it took 6.5 minutes alone at ff_hot instead of 2.5.
+
+  `make model-check` on commit 4724eb1 (front_end at reltol 1e-4) gives 0.083 LSB at tt (−0.083 at
+  −15/16, nothing elsewhere) and 0.167 LSB at ff_hot (+0.083 at +11/16 and +0.167 at +15/16). The
+  input sweep at ff_hot now finds shifts that include zero at 14 of the 16 levels; +11/16 needs
+  +0.06 to +0.22 LSB and +15/16 +0.10 to +0.32 LSB, while +13/16 takes −0.04 to +0.06 LSB between
+  them, so what is left is a bend of about 0.1 LSB at the positive end. The check is coarse there:
+  a level moves by 1/12 LSB for each conversion whose code differs, and 0.167 LSB is two of twelve.
+  The miss at ff_hot stands after three attempts, with 0.167 LSB as the best figure, in
+  signoff/pending as model_check. The same sweep at tt needs no shift at 15 levels and −0.04 to
+  −0.20 LSB at −15/16. The smallest shift that gives a level all its 12 codes is at most 0.10 LSB at
+  ff_hot and 0.04 LSB at tt, so the front_end curve lies within the 0.25 LSB of the design review
+  (M2) at both corners. The sweeps are scratch runs of the model on the make target's files and are
+  not in the project.
