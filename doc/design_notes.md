@@ -664,6 +664,9 @@ The model and levels benches both run front_end, so its transient step went from
 the run took 187 s instead of 300 s, and the 33 points moved by 0.0012 LSB at most (`signoff sim`
 against the clean-clone run of the previous commit, extracted CDAC).
 
+Since the third model-check attempt front_end runs at reltol 1e-4, which took 6.5 minutes alone
+at ff_hot instead of 2.5 (scratch runs on the same header).
+
 ### Results at tt
 
 From `signoff sim signoff/frisar.toml model --corner tt` (model, parameters from block runs on the
