@@ -106,17 +106,17 @@ noise only as far as the .noise estimate holds it.
 
 ![Averaged spectra with dither on and off](spectra_tt.png)
 
-`make spectra CORNER=tt` (model, parameters from the block runs at tt) gives 16 averaged records of
-4096 points at −1 and −40 dBFS, with dither on and off.
+`make spectra CORNER=tt` on commit 4724eb1 (model, parameters from the block runs at tt) gives 16
+averaged records of 4096 points at −1 and −40 dBFS, with dither on and off.
 
 | tone | dither | SFDR (dBc) | largest spur (dBFS) | SNDR (dB) |
 |---|---|---|---|---|
-| −1 dBFS | on | 77.4 | −78.1 | 58.0 |
-| −1 dBFS | off | 79.0 | −79.7 | 60.9 |
+| −1 dBFS | on | 76.8 | −77.5 | 58.0 |
+| −1 dBFS | off | 78.5 | −79.2 | 60.9 |
 | −40 dBFS | on | 48.9 | −88.6 | 18.9 |
-| −40 dBFS | off | 32.2 | −71.7 | 22.0 |
+| −40 dBFS | off | 32.2 | −71.8 | 22.0 |
 
-With dither off, the −40 dBFS tone leaves a comb of quantization harmonics, the largest at −71.7
+With dither off, the −40 dBFS tone leaves a comb of quantization harmonics, the largest at −71.8
 dBFS. With dither on they fall into the floor, and the largest bin is −88.6 dBFS. At −1 dBFS the
 third harmonic of the front end's bow is the largest spur either way.
 
@@ -125,8 +125,8 @@ third harmonic of the front end's bow is the largest spur either way.
 ![Cross-spectrum of two channels](cross_spectra_tt.png)
 
 Two model channels convert one input, the second with its LFSR started at SECOND_CHANNEL_SEED
-(23'h211080), 2^20 conversions from the first. `make cross-spectra CORNER=tt` averages their
-cross-spectrum over 1 to 64 records of 16384 points at −40 dBFS. The cross floor falls 8.60 dB
+(23'h211080), 2^20 conversions from the first. `make cross-spectra CORNER=tt` on commit 4724eb1 averages their
+cross-spectrum over 1 to 64 records of 16384 points at −40 dBFS. The cross floor falls 8.61 dB
 from 1 to 64 records, as two uncorrelated channels should (8.5 dB for the mean magnitude), while each
 channel's auto-spectrum floor stays where it is. A second channel started half a period of
 conversions away shares two of the four code bits, and its cross floor falls only 6.5 dB
@@ -136,8 +136,8 @@ conversions away shares two of the four code bits, and its cross floor falls onl
 
 ![INL and DNL of the model](linearity_tt.png)
 
-A code-density run of the model at tt (`make spectra`, 2^20 conversions of a sine at +0.2 dBFS, dither
-and noise on) gives a largest DNL of 0.068 LSB and a largest INL of 0.270 LSB, with no missing code. The INL is the front end's bow with the array's own errors on top.
+A code-density run of the model at tt (`make spectra` on commit 4724eb1, 2^20 conversions of a sine at
++0.2 dBFS, dither and noise on) gives a largest DNL of 0.070 LSB and a largest INL of 0.288 LSB, with no missing code. The INL is the front end's bow with the array's own errors on top.
 
 ![Front-end curve](front_end_tt.png)
 
