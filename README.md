@@ -33,7 +33,7 @@ resistor from vdd, so no stability or start-up row applies. A change that adds e
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, the main curves and the power
 breakdown. Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on
-signoff/frisar.toml, signoff/cdac.toml and signoff/crossings.toml): the clean-clone `.ci/run` of commit 506d3b4 on 2026-12-23 (28 min 40 s wall, 171 CPU minutes, verdict SIGNOFF PASS on all three configurations). The CDAC is its extracted layout in
+signoff/frisar.toml, signoff/cdac.toml and signoff/crossings.toml): the clean-clone `.ci/run` of commit 343a8e2 on 2026-12-23 (verdict SIGNOFF PASS on all three configurations). The CDAC is its extracted layout in
 every bench, and every other analog block is its schematic. The locked corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst
 corner is given.
@@ -42,16 +42,16 @@ corner is given.
 |---|---|---|---|---|---|---|
 | levels_typical | ≤ 2 | 1.4 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
 | levels | ≤ 2 | 0.867 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| model_agreement | ≤ 1 | 0 | 1 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| model_agreement | ≤ 1 | 0 | 0 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
 | comparator_noise | ≤ 0.6 | 0.193 | 0.2444 | 0.3057 | mV rms | schematic, .noise estimate |
 | cdac_dnl_mid | ≤ 0.3 | 0.0286 | sigma 0.0286 | 0.0286 | LSB | extracted CDAC, 30 samples |
-| sfdr | ≥ 68 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur | ≤ -80 | -88.66 | -88.61 | -88.28 | dBFS | model, parameters from block runs (extracted CDAC) |
+| sfdr | ≥ 68 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur | ≤ -80 | -88.68 | -88.6 | -88.27 | dBFS | model, parameters from block runs (extracted CDAC) |
 | sndr | ≥ 55 | 57.95 | 58.03 | 58.14 | dB | model, parameters from block runs (extracted CDAC) |
-| sfdr_mismatch | ≥ 68 | 73.76 |  | 78.92 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
-| small_tone_spur_mismatch | ≤ -80 | -88.96 |  | -85.36 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
-| sfdr_stretch (stretch) | ≥ 75 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur_stretch (stretch) | ≤ -90 | -95.94 | -95.83 | -95.73 | dBFS | model, parameters from block runs (extracted CDAC) |
+| sfdr_mismatch | ≥ 68 | 72.76 |  | 80.2 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
+| small_tone_spur_mismatch | ≤ -80 | -88.93 |  | -85.34 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
+| sfdr_stretch (stretch) | ≥ 75 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur_stretch (stretch) | ≤ -90 | -95.95 | -95.83 | -95.65 | dBFS | model, parameters from block runs (extracted CDAC) |
 | power | ≤ 400 | 188.1 | 188.1 | 188.1 | uW | transistors and routed logic (OpenSTA) |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
@@ -59,8 +59,8 @@ corner is given.
 | flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
 | flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
 | levels_common_mode | ≤ 2 | 0 |  | 0.8 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.6 | 8.6 | dB | model, parameters from block runs (extracted CDAC) |
-| front_end_sfdr | ≥ 74 | 76.6 | 78.9 | 84.58 | dBc | schematic blocks, extracted CDAC |
+| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.61 | 8.61 | dB | model, parameters from block runs (extracted CDAC) |
+| front_end_sfdr | ≥ 74 | 76.79 | 78.12 | 80.95 | dBc | schematic blocks, extracted CDAC |
 | comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | schematic |
 | comparator_noise_common_mode | ≤ 0.6 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
 | comparator_noise_target | ≤ 0.35 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
@@ -144,7 +144,10 @@ in signoff/pending are the project's own aims, whose keys signoff does not judge
 open its verdict; CI prints them.
 
 The three configurations run side by side. The clean-clone `.ci/run` of commit 506d3b4 took 28 min
-40 s of wall time and 171 CPU minutes, against an aim of 30 minutes.
+40 s of wall time and 171 CPU minutes, against an aim of 30 minutes. Since then front_end runs at
+reltol 1e-4, and the run of commit 343a8e2 took 277 CPU minutes and 52 min 46 s of wall time, the
+latter while the model-check and spectra runs shared the machine at a higher priority; the aim of 30
+minutes is missed.
 
 ## Files
 

@@ -58,7 +58,7 @@ valid is high in cycle 0 of the next conversion. The first conversion after rese
 ## Results
 
 The table holds every row of signoff/frisar.toml at the three locked corners, from the clean-clone
-CI run of commit 506d3b4 on 2026-12-23. A row under mismatch shows its samples' range and its judged statistic. The
+CI run of commit 343a8e2 on 2026-12-23. A row under mismatch shows its samples' range and its judged statistic. The
 "source" column says whether a figure comes from the model, the transistors (schematic blocks with
 the extracted CDAC) or the routed logic. The table is made by scripts/results_table.py from that
 run's spec/values.csv and report.json.
@@ -67,16 +67,16 @@ run's spec/values.csv and report.json.
 |---|---|---|---|---|---|---|
 | levels_typical | ≤ 2 | 1.4 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
 | levels | ≤ 2 | 0.867 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| model_agreement | ≤ 1 | 0 | 1 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
+| model_agreement | ≤ 1 | 0 | 0 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
 | comparator_noise | ≤ 0.6 | 0.193 | 0.2444 | 0.3057 | mV rms | schematic, .noise estimate |
 | cdac_dnl_mid | ≤ 0.3 | 0.0286 | sigma 0.0286 | 0.0286 | LSB | extracted CDAC, 30 samples |
-| sfdr | ≥ 68 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur | ≤ -80 | -88.66 | -88.61 | -88.28 | dBFS | model, parameters from block runs (extracted CDAC) |
+| sfdr | ≥ 68 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur | ≤ -80 | -88.68 | -88.6 | -88.27 | dBFS | model, parameters from block runs (extracted CDAC) |
 | sndr | ≥ 55 | 57.95 | 58.03 | 58.14 | dB | model, parameters from block runs (extracted CDAC) |
-| sfdr_mismatch | ≥ 68 | 73.76 |  | 78.92 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
-| small_tone_spur_mismatch | ≤ -80 | -88.96 |  | -85.36 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
-| sfdr_stretch (stretch) | ≥ 75 | 75.5 | 77.45 | 82.47 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur_stretch (stretch) | ≤ -90 | -95.94 | -95.83 | -95.73 | dBFS | model, parameters from block runs (extracted CDAC) |
+| sfdr_mismatch | ≥ 68 | 72.76 |  | 80.2 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
+| small_tone_spur_mismatch | ≤ -80 | -88.93 |  | -85.34 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
+| sfdr_stretch (stretch) | ≥ 75 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
+| small_tone_spur_stretch (stretch) | ≤ -90 | -95.95 | -95.83 | -95.65 | dBFS | model, parameters from block runs (extracted CDAC) |
 | power | ≤ 400 | 188.1 | 188.1 | 188.1 | uW | transistors and routed logic (OpenSTA) |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
@@ -84,8 +84,8 @@ run's spec/values.csv and report.json.
 | flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
 | flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
 | levels_common_mode | ≤ 2 | 0 |  | 0.8 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.6 | 8.6 | dB | model, parameters from block runs (extracted CDAC) |
-| front_end_sfdr | ≥ 74 | 76.6 | 78.9 | 84.58 | dBc | schematic blocks, extracted CDAC |
+| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.61 | 8.61 | dB | model, parameters from block runs (extracted CDAC) |
+| front_end_sfdr | ≥ 74 | 76.79 | 78.12 | 80.95 | dBc | schematic blocks, extracted CDAC |
 | comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | schematic |
 | comparator_noise_common_mode | ≤ 0.6 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
 | comparator_noise_target | ≤ 0.35 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |

@@ -688,7 +688,10 @@ harmonic is the third (−78.3 dBc at tt), which is the front end's bow of about
 These runs came before front_end applied each level's code at the expected gain (attempt 2 below).
 The clean-clone CI run of commit 506d3b4, with those codes, gave sfdr_dbc 77.45 dBc at tt (75.50 at
 ff_hot, 82.47 at ss_cold), spur_small_dbfs −88.61 dBFS at tt, and the ten samples 73.76 to 78.92 dBc
-and −88.96 to −85.36 dBFS; doc/datasheet.md has every row of that run.
+and −88.96 to −85.36 dBFS. With front_end at reltol 1e-4 (third model-check attempt below), the
+clean-clone CI run of commit 343a8e2 gave 76.79 dBc at tt (75.59 at ff_hot, 79.46 at ss_cold),
+−88.60 dBFS at tt, and the ten samples 72.76 to 80.20 dBc and −88.93 to −85.34 dBFS;
+doc/datasheet.md has every row of that run.
 
 The levels bench at tt (same command, levels) gave model_error_lsb = 1: the model and the transistors
 differ by one code in 8 of the 32 codes and agree in the others.
