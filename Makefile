@@ -36,15 +36,19 @@ cells/cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py $@
 
 # LAYOUT
+# One Magic script a drawn block, each writing build/layout/CELL.gds. The generator clamps a device
+# it cannot draw and only logs "must be", so such a line fails the build.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := cdac
 
-layout: build/layout/cdac.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/cdac.gds: layout/cdac.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl > build/layout/cdac.log 2>&1 </dev/null
-	@test -s $@ || { tail -20 build/layout/cdac.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	@! grep -n "must be" build/layout/$*.log || { rm -f $@; echo "generator refused a size in $<"; exit 1; }
 
 # OPENROAD FLOW
 # The stock flow on frisar_logic, then OpenSTA at the slow and fast corners; the log is build/flow.log
@@ -57,9 +61,11 @@ $(FLOW_REPORTS)/sta_fast.rpt: $(RTL) flow/run_flow.sh flow/config.mk flow/frisar
 	mkdir -p build
 	sh flow/run_flow.sh > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
 
-# The PNG is committed; remake it after a layout change
-render: build/layout/cdac.gds
-	$${PYTHON_EXE:-python3} scripts/render_cdac.py build/layout/cdac.gds doc/cdac_layout.png
+# The PNGs are committed; remake them after a layout change
+render: layout
+	for cell in $(LAYOUTS); do \
+	  $${PYTHON_EXE:-python3} scripts/render_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 benches/front_end.sp: scripts/gen_front_end.py measure/front_end.py | venv
 	$(VPY) scripts/gen_front_end.py $@

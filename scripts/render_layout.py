@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write doc/cdac_layout.png from the GDS that `make layout` builds. Run with $PYTHON_EXE (klayout module)."""
+"""Write a PNG of a drawn block from the GDS that `make layout` builds. Run with $PYTHON_EXE (klayout module)."""
 
 import sys
 from pathlib import Path
@@ -8,6 +8,10 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = [
+    ("nwell", 64, 20, 0xE0E0A0),
+    ("diff", 65, 20, 0x40A040),
+    ("poly", 66, 20, 0xD03030),
+    ("li1", 67, 20, 0x9060C0),
     ("m1", 68, 20, 0x3060FF),
     ("m2", 69, 20, 0x20B0B0),
     ("m3", 70, 20, 0xD07020),
@@ -40,6 +44,6 @@ def render(gds, png, width=900):
 
 
 if __name__ == "__main__":
-    source = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/cdac.gds")
-    target = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/cdac_layout.png")
-    render(source, target)
+    if len(sys.argv) != 3:
+        sys.exit("usage: render_layout.py CELL.gds CELL_layout.png")
+    render(Path(sys.argv[1]), Path(sys.argv[2]))

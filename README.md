@@ -133,8 +133,8 @@ the logic's own benches and of d_cosim.
 | `make cross-spectra CORNER=tt` | the two channels' cross-spectrum against their auto-spectra over 1 to 64 records, as a PNG in doc/ |
 | `make model` | the Verilator build of the model |
 | `make flow` | frisar_logic through the stock OpenROAD flow, then OpenSTA at the slow and fast corners |
-| `make layout` | the CDAC layout, from layout/cdac.tcl in Magic |
-| `make render` | doc/cdac_layout.png from the layout, through KLayout's Python module |
+| `make layout` | every drawn block, from its script in layout/ in Magic |
+| `make render` | doc/CELL_layout.png for every drawn block, through KLayout's Python module |
 
 The PNGs in doc/ are made by these targets and committed. Each names its run in its title.
 

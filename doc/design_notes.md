@@ -136,7 +136,7 @@ The array is drawn by layout/cdac.tcl, which Magic runs in batch (`make layout`,
 build/layout/cdac.gds). It places one cap_mim_m3_1 cell from Magic's generator (2 × 2 µm, one subcell
 that every instance shares) for each of the 1,024 units of cells/cdac.spice, in 32 rows and 32
 columns, with a ring of 132 dummy units whose plates both go to vss. doc/cdac_layout.png is rendered
-from the GDS by scripts/render_cdac.py (`make render`).
+from the GDS by scripts/render_layout.py (`make render`).
 
 - **Unit and pitch.** The generator's bottom plate is 3.86 × 2.4 µm, with capm to one side and a
   via3 pad to the bottom plate on the other. Unrelated m3 must stay 1.34 µm from capm (capm.11), so
