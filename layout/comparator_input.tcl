@@ -93,8 +93,8 @@ proc centre_y {type w} {
     return [expr {[string match pfet* $type] ? $channel + $half : -$channel - $half}]
 }
 
-# Places a device centred at x on its row and draws the strip vias, the tap-ring tie to its rail and
-# nothing else. Mirrored devices are flipped about their own centre.
+# Places a device centred at x on its row and draws the strip vias and the tap-ring tie to its rail.
+# Mirrored devices are flipped about their own centre.
 proc place {type w l x mirrored} {
     global vdd_y vss_y
     set cell [seed_of $type $w $l]
@@ -104,7 +104,15 @@ proc place {type w l x mirrored} {
     } else {
         getcell $cell child 0 0 parent [um $x] [um $y]
     }
+    # The gate pad facing away from the channel stays unused, and is widened to the minimum m1 area
     set half [ring_half $type $w]
+    if {[string match pfet* $type]} {
+        set pad [expr {$y + $w / 2.0 + 0.32}]
+    } else {
+        set pad [expr {$y - $w / 2.0 - 0.275}]
+    }
+    rect metal1 [expr {$x - 0.25}] [expr {$pad - 0.115}] [expr {$x + 0.25}] [expr {$pad + 0.115}]
+
     if {[string match pfet* $type]} {
         set ring [expr {$y + $half - 0.085}]
         mcon $x $ring
