@@ -9,6 +9,7 @@ set column_pitch 3.0
 set gate_x 0.7
 set switch_x 19.0
 set reset_x 22.0
+set shield_x 17.0
 set vdd_y 12.85
 set vss_y -8.85
 set vcm_y -10.0
@@ -281,6 +282,19 @@ foreach s {-1 1} top {top_p top_n} in {inp inn} {
     set ends [lsort -real [list [expr {$r - $s * 0.22}] [expr {$x + $s * 0.27}]]]
     rect metal3 [expr {[lindex $ends 0] - 0.25}] [expr {$in_y - 0.25}] [expr {[lindex $ends 1] + 0.25}] [expr {$in_y + 0.25}]
     tag $in metal3 [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}] $in_y
+}
+
+# SHIELDS
+# Magic couples lines up to 8 um apart, and the two outer logic columns differ, so a vss line in m1 and
+# m2 stands between the logic and each switch column. The m1 part stops short of the vdd rail.
+foreach s {-1 1} {
+    set x [expr {$s * $shield_x}]
+    rect metal2 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] $top_y
+    rect metal1 [expr {$x - 0.15}] $vss_y [expr {$x + 0.15}] [expr {$vdd_y - 0.55}]
+    for {set y [expr {$vss_y + 1.0}]} {$y < $vdd_y - 0.8} {set y [expr {$y + 2.0}]} {
+        via1 $x $y
+    }
+    via1 $x $vss_y
 }
 
 # TRACKS
