@@ -764,3 +764,103 @@ model on the same dither codes, at tt and ff_hot. The mean codes must agree with
   ff_hot and 0.04 LSB at tt, so the front_end curve lies within the 0.25 LSB of the design review
   (M2) at both corners. The sweeps are scratch runs of the model on the make target's files and are
   not in the project.
+
+## Comparator input layout
+
+layout/comparator_input.tcl draws the cell from the generator's devices, each with its own tap ring
+(`make layout`, into build/layout/comparator_input.gds). The two switch halves are mirror images about
+x = 0, the comparator's axis, with top_p and inp on the left and top_n and inn on the right. The
+logic sits on the axis between them. doc/comparator_input_layout.png is rendered from the GDS.
+
+- **Rows.** The pfets stand on the top edge of a 6 µm channel and the nfets hang from its bottom edge,
+  so every gate pad that faces the channel is at the same height. Each logic gate is a column of one
+  pfet over one nfet that share a gate line. The 11 logic columns are 3 µm apart.
+- **Switches.** Each transmission gate is a column of its own, the lvt pfet over the lvt nfet. The inner
+  strips of both devices carry the top plate on one m2 line up to the array's edge, and the outer strips
+  carry the comparator side on one m2 line down to an m3 bus at the comparator's edge. The reset device
+  stands outside the gate with vcm on its outer strip.
+- **Control lines.** connect_b, connect and reset are m3 tracks in the channel that run from the left
+  switch column to the right one through the logic, so each one crosses both halves at mirrored places.
+  The logic's own nets use shorter tracks below them.
+- **Shields.** A vss line in m1 and m2 stands between the logic and each switch column (see Failures).
+- **Supplies.** One nwell covers every pfet. An m1 rail at vdd runs above the pfet row and one at vss
+  below the nfet row, and every tap ring is tied to its rail.
+
+| port | edge | metal |
+|---|---|---|
+| top_p, top_n | top, facing the array | m2 |
+| inp, inn | bottom, facing the comparator | m3 |
+| enable, sample | bottom, between the logic columns | m2 |
+| vcm | bus along the bottom | m3 |
+| vdd, vss | rails | m1 |
+
+connect, connect_b and reset are labelled on their tracks as well.
+
+### Results
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| ron_max_ohm | 962.48 | 2143.3 | 719.39 | `signoff sim signoff/comparator_input.toml comparator_input --corner CORNER --schematic`, schematic |
+| ron_max_ohm | 962.48 | 2143.3 | 719.39 | `signoff run signoff/comparator_input.toml`, extracted |
+
+The row's limit is 3000 Ω. The bench is a DC sweep and the extraction adds only capacitance, so the
+extracted figures equal the schematic's.
+
+The capacitances below are summed from build/extracted/comparator_input.spice after
+`signoff extract signoff/comparator_input.toml comparator_input`.
+
+| net | to vss (fF) | all wiring (fF) |
+|---|---|---|
+| top_p | 1.5643 | 7.2514 |
+| top_n | 1.5643 | 7.2514 |
+| inp | 2.3049 | 9.1658 |
+| inn | 2.3052 | 9.1662 |
+
+The sides differ by less than 0.00005 fF on the top plates and by 0.0003 fF on the comparator side, to
+vss and in all. Every coupling of a top plate to a control line is the same on both sides to the five
+decimals printed (connect 0.39770 fF, connect_b 0.43622 fF, reset 0.05578 and 0.05581 fF). The
+largest coupling of each top plate is 3.75 fF to the comparator side of its own gate, where the two m2
+lines of the column run side by side.
+
+| figure | value | run |
+|---|---|---|
+| comparator_input.area_um2 | 1168.4 (46 × 25.4 µm) | `signoff run signoff/comparator_input.toml`, report.json |
+| comparator_input.wiring_fF | 148.0 | same |
+| DRC (KLayout and Magic's full rules) | no violation | same |
+| LVS | 28 devices and 9 ports match | same |
+| extraction and LVS | 1.7 to 2.1 s wall clock | `signoff extract signoff/comparator_input.toml comparator_input`, three runs |
+| whole configuration | 5.1 s wall clock | `signoff run signoff/comparator_input.toml` |
+
+### Charge kick onto the top plates
+
+A scratch deck, not in the project, ran the extracted cell in ngspice with the header that signoff
+writes for each corner. Each top plate was a 4.7 pF capacitor started at the same voltage (0.3, 0.9 or
+1.5 V), and each comparator side was loaded with 25 fF. sample fell at 50 ns, and enable rose at
+100 ns and fell at 300 ns, each through 50 Ω with 0.2 ns edges. The deck ran at reltol 1e-6 and vntol
+1 nV. The figure is v(top_p) − v(top_n) at 250 ns (gates closed) and at 390 ns (opened again).
+
+| netlist | corner | 0.3 V | 0.9 V | 1.5 V |
+|---|---|---|---|---|
+| extracted | tt | −0.024 / −0.025 µV | 0.019 / 0.019 µV | 0.153 / 0.157 µV |
+| extracted | ss_cold | −0.024 / −0.025 µV | 0.018 / 0.018 µV | 0.161 / 0.164 µV |
+| extracted | ff_hot | −0.024 / −0.025 µV | 0.029 / 0.029 µV | 0.145 / 0.150 µV |
+| first cut, extracted | tt | 49.5 / 75.2 µV | 50.0 / 75.9 µV | 52.0 / 77.9 µV |
+
+The schematic gave less than 1e-13 V at every corner and voltage. The largest extracted figure is
+0.16 µV, about 0.00006 LSB of 2.93 mV. The common mode moves by the same amount on both sides, 2.6 mV
+at 0.9 V and tt on the extraction against 0.7 mV on the schematic, because of the wiring on the
+comparator side.
+
+### Failures
+
+- **Top plates coupled to the logic on one side only.** Magic couples lines up to 8 µm apart, and the
+  outer logic columns stood 3.5 to 4 µm from the switch columns. The first cut gave top_p 0.095 fF to
+  enable_b and top_n none, top_p 0.058 fF to reset against 0.247 fF for top_n, and 1.448 against
+  1.344 fF to vdd (`signoff extract`, extracted). To vss the sides differed by 0.039 fF. In the
+  charge-kick deck the plates ended 50 µV apart with the gates closed and 76 µV (0.026 LSB) after they
+  opened again, at tt. A vss line in m1 and m2 now stands between the logic and each switch column,
+  and the sides agree to the figures above.
+- **Unused gate pads below the minimum m1 area.** The generator draws a gate pad at both ends of each
+  device, and the end away from the channel is left unconnected. The first DRC run
+  (`signoff run signoff/comparator_input.toml`) found 28 of these pads under 0.083 µm² in KLayout's
+  deck and in Magic's rules. Each is now widened in m1 to 0.5 × 0.23 µm.
