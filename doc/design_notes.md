@@ -780,7 +780,7 @@ logic sits on the axis between them. doc/comparator_input_layout.png is rendered
   carry the comparator side on one m2 line down to an m3 bus at the comparator's edge. The reset device
   stands outside the gate with vcm on its outer strip.
 - **Control lines.** connect_b, connect and reset are m3 tracks in the channel that run from the left
-  switch column to the right one through the logic, so each one crosses both halves at mirrored places.
+  switch half to the right one through the logic, so each one crosses both halves at mirrored places.
   The logic's own nets use shorter tracks below them.
 - **Shields.** A vss line in m1 and m2 stands between the logic and each switch column (see Failures).
 - **Supplies.** One nwell covers every pfet. An m1 rail at vdd runs above the pfet row and one at vss
@@ -817,8 +817,8 @@ The capacitances below are summed from build/extracted/comparator_input.spice af
 | inn | 2.3052 | 9.1662 |
 
 The sides differ by less than 0.00005 fF on the top plates and by 0.0003 fF on the comparator side, to
-vss and in all. Every coupling of a top plate to a control line is the same on both sides to the five
-decimals printed (connect 0.39770 fF, connect_b 0.43622 fF, reset 0.05578 and 0.05581 fF). The
+vss and in all. The couplings of the top plates to connect (0.39770 fF) and connect_b (0.43622 fF) are the same
+on both sides to five decimals, and to reset they are 0.05578 and 0.05581 fF. The
 largest coupling of each top plate is 3.75 fF to the comparator side of its own gate, where the two m2
 lines of the column run side by side.
 
@@ -844,12 +844,11 @@ writes for each corner. Each top plate was a 4.7 pF capacitor started at the sam
 | extracted | tt | −0.024 / −0.025 µV | 0.019 / 0.019 µV | 0.153 / 0.157 µV |
 | extracted | ss_cold | −0.024 / −0.025 µV | 0.018 / 0.018 µV | 0.161 / 0.164 µV |
 | extracted | ff_hot | −0.024 / −0.025 µV | 0.029 / 0.029 µV | 0.145 / 0.150 µV |
-| first cut, extracted | tt | 49.5 / 75.2 µV | 50.0 / 75.9 µV | 52.0 / 77.9 µV |
+| first cut before the shields, extracted | tt | 49.5 / 75.2 µV | 50.0 / 75.9 µV | 52.0 / 77.9 µV |
 
 The schematic gave less than 1e-13 V at every corner and voltage. The largest extracted figure is
-0.16 µV, about 0.00006 LSB of 2.93 mV. The common mode moves by the same amount on both sides, 2.6 mV
-at 0.9 V and tt on the extraction against 0.7 mV on the schematic, because of the wiring on the
-comparator side.
+0.16 µV, about 0.00006 LSB of 2.93 mV. Both plates move together by 2.6 mV at 0.9 V and tt on the extraction,
+and by 0.7 mV on the schematic.
 
 ### Failures
 
