@@ -39,7 +39,7 @@ cells/cdac.spice: scripts/gen_cdac.py
 # One Magic script a drawn block, each writing build/layout/CELL.gds. The generator clamps a device
 # it cannot draw and only logs "must be", so such a line fails the build.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := cdac
+LAYOUTS := cdac bootstrap_switch
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
