@@ -121,6 +121,7 @@ proc place {name kind x y w l nf {contacts both}} {
     set half [expr {$w / 2.0}]
     set outer_x [expr {[lindex $strips end] - $x + $ring_side($kind)}]
     set dev($name,strips) $strips
+    set dev($name,w) $w
     set dev($name,y) $y
     set dev($name,top) [expr {$y + $half + $pad_gap($kind)}]
     set dev($name,bottom) [expr {$y - $half - $pad_gap($kind)}]
@@ -232,7 +233,9 @@ vwire metal1 $pgate_x $row_high [expr {$dev(Mtop,top) + 0.115}]
 hwire metal1 $dev(Mtop,top) [expr {$pgate_x - 0.115}] 10.74
 
 # GATE DISCHARGE PATH
-set gdis_y $row_high
+# gdis takes the lower half of the strips and the sources of Mgoff the upper half
+set gdis_y [expr {$row_high - $dev(Mgoff,w) / 4.0}]
+set goff_source_y [expr {$row_high + $dev(Mgoff,w) / 4.0}]
 foreach x [list [strip Mgcas 0] [strip Mgcas 2] [strip Mgoff 1]] {
     via1 $x $gdis_y
 }
@@ -291,9 +294,9 @@ mcon [strip Mbot 0] $dev(Mbot,ring_bottom)
 vwire metal1 [strip Mpdn 0] $row_high $dev(Mpdn,ring_top)
 mcon [strip Mpdn 0] $dev(Mpdn,ring_top)
 foreach x [list [strip Mgoff 0] [strip Mgoff 2] [expr {$width - $ring_width / 2.0}]] {
-    via1 $x 13.0
+    via1 $x $goff_source_y
 }
-hwire metal2 13.0 [expr {[strip Mgoff 0] - 0.16}] $width 0.3
+hwire metal2 $goff_source_y [expr {[strip Mgoff 0] - 0.16}] $width 0.3
 foreach {name x} {Minvn 4.36 Mbot 8.8 Min 11.1 Ms 15.3} {
     vwire li $x [expr {$ring_width / 2.0}] $dev($name,ring_bottom) 0.17
 }
