@@ -764,3 +764,91 @@ model on the same dither codes, at tt and ff_hot. The mean codes must agree with
   ff_hot and 0.04 LSB at tt, so the front_end curve lies within the 0.25 LSB of the design review
   (M2) at both corners. The sweeps are scratch runs of the model on the make target's files and are
   not in the project.
+
+## Sampling switch layout
+
+The switch is drawn by layout/bootstrap_switch.tcl (`make layout`, into
+build/layout/bootstrap_switch.gds), and both sides of the converter use this one cell. Every device
+comes from Magic's generator with its own guard ring, in two rows under the 24 × 24 µm boost
+capacitor. The lower row holds the control inverter, Mchg, Mbot, Min and the main switch Ms, and the
+upper row Mpdn, Mpcas, Mpup, Mtop, Mgcas and Mgoff. doc/bootstrap_switch_layout.png is rendered from
+the GDS by scripts/render_layout.py.
+
+| port | layer | where |
+|---|---|---|
+| vin | m2 | left edge, lower row |
+| vout | m2 | right edge, lower row |
+| sample | m2 | left edge, between the rows |
+| vdd | m2 | left edge, between the rows |
+| vss | m1 | outer guard ring |
+| gate (probed by the bootstrap bench) | m1 | gate bar above the lower row |
+
+- **Gate node.** The gate runs on m1 only. A bar joins the top gate contacts of Mchg, Min and Ms and
+  closes round Ms on its vin side to reach the alternate contacts of its fingers. Mtop and Mgcas stand
+  straight above Min and Ms, so their drains drop onto the bar, and a short bar in the upper row takes
+  Mpup's gate to Mtop's drain. Devices that need only one gate contact are drawn with only that one.
+- **Fingers.** Ms has four fingers of 4 µm, with vout on the two inner strips, and Mgcas and Mgoff two
+  of 4 µm each, with the gate and gdis on their middle strips. cells/bootstrap_switch.spice carries
+  the same nf, and its junction areas are those of the extracted layout.
+- **Input and output.** vin enters on m2 from the left edge and vout leaves on m2 at the right edge,
+  away from the gate bar. The bottom plate rises on m3 straight into the capacitor's m3 plate, and
+  the top plate is reached on m4 from the plate's lower edge.
+- **Thick oxide.** The four g5v0d10v5 devices lie together in the upper row, wholly inside the
+  generator's thick-oxide marker, whose pieces merge. The thin-oxide well of Mchg (at the top plate)
+  keeps the kit's 2 µm from the thick-oxide well of Mpup and Mtop.
+- **Guard ring.** A p+ tap ring round the whole cell, strapped in m1, is the vss port. The rings of
+  Mpdn and Mpcas, whose shared node pmid is pulled below ground when sample falls (design review N5),
+  are joined in li to each other and to the outer ring, as are the rings of the nMOS devices in the
+  lower row. Sources at vss join their own rings.
+
+### Results
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| bootstrap.vgs_ratio | 0.954 | 0.962 | 0.931 | `signoff sim signoff/bootstrap_switch.toml bootstrap --corner C --schematic`, schematic |
+| bootstrap.vgs_ratio | 0.939 | 0.948 | 0.917 | `signoff run signoff/bootstrap_switch.toml`, extracted |
+| bootstrap.ron_max_ohm | 58.7 | 58.3 | 58.3 | schematic, as above |
+| bootstrap.ron_max_ohm | 59.8 | 60.0 | 59.0 | extracted, as above |
+
+All four rows come from commit 61f8028. `signoff run signoff/bootstrap_switch.toml` ends SIGNOFF PASS
+with zero DRC errors in KLayout and Magic and an LVS match. Its report.json gives
+bootstrap_switch.area_um2 = 1191.4 and bootstrap_switch.wiring_fF = 112.0.
+
+The extracted netlist (`signoff extract signoff/bootstrap_switch.toml bootstrap_switch`, 1.8 s wall
+clock) gives the gate node 2.18 fF of wiring to vss and 7.46 fF in all. The largest other terms are
+1.68 fF to the top plate, 1.03 fF to vin, 0.81 fF to gdis and 0.68 fF to vdd. The top plate has a
+further 9.0 fF to vss. These wiring loads take about 0.015 off the ratio at every corner, as
+Vgs ≈ vdd·Cb/(Cb + Cgate) predicts for some 20 fF against 1.15 pF.
+
+Two other terms of the extraction matter elsewhere.
+
+- vin and vout have 2.7 fF of wiring between them, mostly the parallel m1 strips of Ms's fingers. It
+  adds to the off switch's feedthrough from the input to the top plate while the array converts.
+- Beside the MIM device itself, the extraction holds 51.9 fF from the top to the bottom plate, where
+  the m4 top plate covers the m3 bottom plate. Most of it is likely counted twice, because capm lies
+  between the two. Removing that capacitor from signoff's own ff_hot deck (ngspice on
+  build/signoff/bootstrap_switch/spec/bootstrap/ff_hot, a scratch run) gives vgs_ratio = 0.913, still
+  above 0.9.
+
+### Failures
+
+- **Cells placed by their corner.** The generator puts a new cell's lower-left corner, not its centre,
+  at the box, so the first build had every device shifted by half its size off its wires. Each cell
+  is now moved onto its centre after it is generated.
+- **First DRC run.** `signoff run signoff/bootstrap_switch.toml` found li short of the tap contacts at
+  the guard ring's corners (li.5), m2 notches between via pads on the bottom-plate bar (met2.2) and m3
+  notches on the top-plate via stack (met3.2). The ring now has 0.33 µm li, the bar is 0.37 µm wide
+  and the stack's m3 0.4 µm.
+- **Ron in the schematic's comment.** The comment beside Ms put Ron near 40 Ω at 1.75 V. The bootstrap
+  bench gives 57.6 Ω at tt on the schematic as it was (one finger) and 58.7 Ω with four fingers
+  (`signoff sim ... --corner tt --schematic`), within the specification's 100 Ω. The comment now says
+  under 60 Ω.
+
+### Planted fault
+
+tests/cases/slow_gate_discharge.patch now plants the 2 µm discharge path in the layout as well as in
+the schematic, as two fingers of 1 µm for Mgcas and Mgoff. On a clean copy of commit 61f8028 it
+applies with `git apply --check`, and the patched copy's `make layout` and `signoff extract
+signoff/bootstrap_switch.toml bootstrap_switch` give an LVS match, with zero DRC errors (`signoff run
+... --only drc`). Its SFDR figures are still those of the runs with the switch as a schematic, since
+the models configuration does not yet simulate the drawn switch.
