@@ -9,6 +9,7 @@ set ring_width 0.41
 set cap_x 13.75
 set cap_y 30.2
 
+# Strip pitch, gate contact and guard ring offsets of the generator's cells, read from its output
 array set pitch {nfet 0.48 pfet 0.48 nfet_hv 0.79 pfet_hv 0.79}
 array set single {nfet 0.22 pfet 0.22 nfet_hv 0.395 pfet_hv 0.395}
 array set pad_gap {nfet 0.275 pfet 0.32 nfet_hv 0.275 pfet_hv 0.32}
@@ -165,8 +166,8 @@ set top_plate_bottom [expr {$cap_y - 11.805}]
 set height [expr {$cap_y + 12.2 + 0.5 + $ring_width}]
 
 # GATE
-# The gate runs on m1 only: a bar over the top contacts of the lower row, closed round the main switch
-# on its vin side, and two straight drops from the drains of Mtop and Mgcas.
+# The gate runs on m1 only, as a bar over the top contacts of the lower row that closes round the main
+# switch on its vin side, with straight drops from the drains of Mtop and Mgcas.
 set gate_y $dev(Ms,top)
 set ms_left [expr {[strip Ms 0] - 0.51}]
 hwire metal1 $gate_y [expr {6.5 - 0.145}] [expr {[strip Ms 4] - 0.095}]

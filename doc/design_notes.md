@@ -799,7 +799,8 @@ the GDS by scripts/render_layout.py.
 - **Guard ring.** A p+ tap ring round the whole cell, strapped in m1, is the vss port. The rings of
   Mpdn and Mpcas, whose shared node pmid is pulled below ground when sample falls (design review N5),
   are joined in li to each other and to the outer ring, as are the rings of the nMOS devices in the
-  lower row. Sources at vss join their own rings.
+  lower row. Sources at vss join their own rings, except those of Mgoff, which reach the outer ring
+  on m2.
 
 ### Results
 
@@ -847,7 +848,7 @@ Two other terms of the extraction matter elsewhere.
 ### Planted fault
 
 tests/cases/slow_gate_discharge.patch now plants the 2 µm discharge path in the layout as well as in
-the schematic, as two fingers of 1 µm for Mgcas and Mgoff. On a clean copy of commit 61f8028 it
+the schematic, as two fingers of 1 µm for Mgcas and Mgoff. On a clean copy of commit 2c6bea5 it
 applies with `git apply --check`, and the patched copy's `make layout` and `signoff extract
 signoff/bootstrap_switch.toml bootstrap_switch` give an LVS match, with zero DRC errors (`signoff run
 ... --only drc`). Its SFDR figures are still those of the runs with the switch as a schematic, since
