@@ -848,7 +848,7 @@ Two other terms of the extraction matter elsewhere.
 ### Planted fault
 
 tests/cases/slow_gate_discharge.patch now plants the 2 µm discharge path in the layout as well as in
-the schematic, as two fingers of 1 µm for Mgcas and Mgoff. On a clean copy of commit 2c6bea5 it
+the schematic, as two fingers of 1 µm for Mgcas and Mgoff. On a clean copy of commit 4226b8d it
 applies with `git apply --check`, and the patched copy's `make layout` and `signoff extract
 signoff/bootstrap_switch.toml bootstrap_switch` give an LVS match, with zero DRC errors (`signoff run
 ... --only drc`). Its SFDR figures are still those of the runs with the switch as a schematic, since
