@@ -17,6 +17,9 @@ CONVERSION_NS = 16 * CLOCK_NS
 # Levels change 350 ns into the run and every level period after, which lands in the sampling
 # phase, about 30 ns after sample rises, so no conversion holds a plate while the input steps.
 START_NS = 350.0
+# The first conversion after reset has no dither yet, so the level runs convert it before their first
+# level and drop it. Every later conversion samples its level, whose step lands early in the phase.
+LEAD = 1
 
 # ngspice backs up after a rejected time point, and the Icarus shim then reports a time
 # reversal of a few ps. The event itself is kept, so this one message is not an error.
@@ -35,12 +38,16 @@ def env(name):
     return value
 
 
-def input_pwl(fractions, level_ns, vref, vcm_in, sign):
-    """Piecewise-linear source for one side, each level held level_ns from START_NS, 20 ns edges."""
+def first_level_ns(lead=0):
+    return START_NS + lead * CONVERSION_NS
+
+
+def input_pwl(fractions, level_ns, vref, vcm_in, sign, lead=0):
+    """Piecewise-linear source for one side, each level held level_ns from the first level, 20 ns edges."""
     points = []
     for index, fraction in enumerate(fractions):
         volts = vcm_in + sign * fraction * vref / 2
-        start = START_NS + index * level_ns
+        start = first_level_ns(lead) + index * level_ns
         if index == 0:
             points.append((0.0, volts))
         else:
@@ -49,10 +56,10 @@ def input_pwl(fractions, level_ns, vref, vcm_in, sign):
     return " ".join(f"{time:.1f}n {volts:.6f}" for time, volts in points)
 
 
-def deck(fractions, level_ns, measures=(), saves=()):
+def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None):
     vdd, vref, vcm_in = supply()
     vvp = cosim_image()
-    stop_ns = START_NS + len(fractions) * level_ns + CONVERSION_NS
+    stop_ns = first_level_ns(lead) + len(fractions) * level_ns + CONVERSION_NS
     lines = [
         f"converter at {os.environ.get('SIGNOFF_CORNER', '?')}",
         f".include {env('SIGNOFF_HEADER')}",
@@ -68,8 +75,8 @@ def deck(fractions, level_ns, measures=(), saves=()):
         "Rclk clk_src clk 50",
         "",
         "* INPUT LEVELS through 50 ohm a side",
-        f"Vinp vinp_src 0 pwl({input_pwl(fractions, level_ns, vref, vcm_in, +1)})", "Rinp vinp_src vinp 50",
-        f"Vinn vinn_src 0 pwl({input_pwl(fractions, level_ns, vref, vcm_in, -1)})", "Rinn vinn_src vinn 50",
+        f"Vinp vinp_src 0 pwl({input_pwl(fractions, level_ns, vref, vcm_in, +1, lead)})", "Rinp vinp_src vinp 50",
+        f"Vinn vinn_src 0 pwl({input_pwl(fractions, level_ns, vref, vcm_in, -1, lead)})", "Rinn vinn_src vinn 50",
         "",
         "* PINS OF THE LOGIC",
         f"Vrst rst_src 0 pwl(0 0 200n 0 201n {vdd})", "Rrst rst_src rst_n 50",
@@ -82,9 +89,7 @@ def deck(fractions, level_ns, measures=(), saves=()):
         f'.model frisar_logic_vvp d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}"]',
         f".include {ROOT / 'benches' / 'logic_cosim.inc'}",
         "",
-        "* Device bypass and a looser reltol take a third off the run; codes matched reltol=1e-3",
-        "* over the first conversions at tt",
-        ".options bypass=1 reltol=2e-3",
+        *(options or SOLVER),
         "",
         ".control",
         "set num_threads=1",
@@ -95,6 +100,14 @@ def deck(fractions, level_ns, measures=(), saves=()):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# SOLVER SETTINGS
+# ngspice runs every deck with an XSPICE device at trtol 1, which keeps the latch's regeneration
+# resolved. Device bypass can freeze a latch near its balance point, so it stays off. `make
+# sim-accuracy` holds these settings against REFERENCE.
+SOLVER = [".options reltol=2e-3 klu"]
+REFERENCE = [".options reltol=1e-4"]
 
 
 def supply():
@@ -130,13 +143,13 @@ def simulate(text):
     return run, log
 
 
-def convert_levels(fractions, per_level=2, discard=2):
+def convert_levels(fractions, per_level=2, discard=0, options=None):
     """Convert each level for discard + per_level conversions; return the run folder, kept codes and errors."""
     level_ns = (per_level + discard) * CONVERSION_NS
-    run, _ = simulate(deck(fractions, level_ns))
+    run, _ = simulate(deck(fractions, level_ns, lead=LEAD, options=options))
     try:
         rows = read_codes(run / "codes.txt")
-        groups = group_by_level(rows, START_NS, level_ns, per_level, discard, count=len(fractions))
+        groups = group_by_level(rows, first_level_ns(LEAD), level_ns, per_level, discard, count=len(fractions))
         errors, _ = end_point_errors(groups, fractions)
     except (MeasurementError, OSError) as error:
         raise SystemExit(f"levels: {error}")

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from blocks import parameters  # noqa: E402
-from converter import CONVERSION_NS, START_NS, convert_levels  # noqa: E402
+from converter import CONVERSION_NS, LEAD, convert_levels, first_level_ns  # noqa: E402
 from measure.levels import (MeasurementError, gain, group_by_level, largest_difference,  # noqa: E402
                             level_fractions, level_inputs_lsb, max_error_lsb, read_codes)
 from model.run import run_model, write_parameters  # noqa: E402
@@ -20,7 +20,7 @@ from model.run import run_model, write_parameters  # noqa: E402
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--per-level", type=int, default=2)
-    parser.add_argument("--discard", type=int, default=2)
+    parser.add_argument("--discard", type=int, default=0)
     parser.add_argument("--means", action="store_true",
                         help="also write each level's mean code and its residual about the best line")
     parser.add_argument("--no-model", action="store_true", help="transistors only")
@@ -86,11 +86,11 @@ def compare_model(run, fractions, groups, options, values):
     level_ns = (options.per_level + options.discard) * CONVERSION_NS
     try:
         rows = read_codes(run / "codes.txt")
-        inputs = level_inputs_lsb(rows, fractions, START_NS, level_ns)
+        inputs = level_inputs_lsb(rows, fractions, first_level_ns(LEAD), level_ns)
         params = write_parameters(run / "model_parameters.txt", values)
         codes = run_model(run / "model", inputs, params, noise=False)
         model_rows = [(index, time_ns, int(code)) for (index, time_ns, _), code in zip(rows, codes)]
-        model_groups = group_by_level(model_rows, START_NS, level_ns, options.per_level, options.discard,
+        model_groups = group_by_level(model_rows, first_level_ns(LEAD), level_ns, options.per_level, options.discard,
                                       count=len(fractions))
     except (MeasurementError, OSError) as error:
         raise SystemExit(f"levels: model: {error}")

@@ -11,7 +11,8 @@ from measure.levels import MeasurementError
 from measure.plates import read_wrdata
 
 # SCHEDULE
-# Level j samples j/16 - 1 of full scale. Each level is one conversion period of 16 clocks: cycle 15
+# Level j samples (j/16 - 1) * 15/16 of full scale. The end levels stay inside the array's range at
+# every corner's gain, so no level is read with its code clamped at +-511 and the preamplifier steered. Each level is one conversion period of 16 clocks: cycle 15
 # starts at edge FIRST_EDGE + 16 j, sample falls four edges later, bits 8..0 switch at the edges of
 # cycles 6..14, and the residue is read just before the clock falls in cycle 14, where the last
 # decision starts. Sample starts low, so the boost capacitors charge before the first level.
@@ -22,6 +23,7 @@ FIRST_EDGE = 4
 EDGES_PER_LEVEL = 16
 READ_AFTER_EDGE_NS = (25.0, 30.0)
 FULL_SCALE_LSB = 512
+SPAN_LSB = 480
 # End-point gain of the levels bench at tt on the extracted array
 EXPECTED_GAIN = 1.0375
 TONE_DBFS = -1.0
@@ -30,9 +32,9 @@ POINTS = 4096
 
 
 def level_lsb(count=LEVELS):
-    """Differential input of each level in LSB, j/16 of full scale from -1 to +1."""
+    """Differential input of each level in LSB, in equal steps from -SPAN_LSB to +SPAN_LSB."""
     half = (count - 1) // 2
-    return FULL_SCALE_LSB * (np.arange(count) - half) / half
+    return SPAN_LSB * (np.arange(count) - half) / half
 
 
 def level_code(input_lsb, gain=EXPECTED_GAIN):

@@ -191,6 +191,7 @@ def plot_front_end(path, run, curves):
     axis.axhline(0, color="black", linewidth=0.5)
     axis.set_xlabel("input (LSB)", fontsize=8)
     axis.set_ylabel("bow against the end-point line (LSB)", fontsize=8)
+    axis.set_title("levels within the array's range; the end-point line joins the end levels", fontsize=7)
     axis.legend(fontsize=7)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)

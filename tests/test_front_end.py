@@ -69,11 +69,16 @@ def test_codes_are_odd_and_leave_one_lsb():
 def test_codes_follow_the_expected_gain_and_clip():
     inputs = level_lsb()
     codes = level_code(inputs)
-    inside = np.abs(inputs * EXPECTED_GAIN) < 511
     assert np.all(codes % 2 == 1)
-    assert np.all(np.abs(inputs[inside] * EXPECTED_GAIN - codes[inside]) <= 1)
-    assert list(codes[[0, -1]]) == [-511, 511]
+    assert np.all(np.abs(inputs * EXPECTED_GAIN - codes) <= 1)
     assert level_code([100.0, -100.0], gain=1.07).tolist() == [107, -107]
+    assert level_code([520.0, -520.0]).tolist() == [511, -511]
+
+
+def test_end_levels_stay_inside_the_array_at_the_largest_corner_gain():
+    inputs = level_lsb()
+    assert -inputs[0] == inputs[-1] > 456
+    assert np.all(np.abs(inputs) * 1.06 < 511)
 
 
 def test_sampled_curve_adds_code_and_residue_with_sign():

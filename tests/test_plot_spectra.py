@@ -72,8 +72,8 @@ def test_front_end_curves_from_files(tmp_path):
                  "--run", "front_end bench, test run", "--out", str(path)])
     check_picture(path)
     input_lsb, bow_lsb = script.read_front_end_curve(tmp_path / "tt" / "front_end_curve.txt")
-    assert input_lsb[[0, -1]] == pytest.approx([-512, 512])
-    assert bow_lsb[8] == pytest.approx(1e-8 * (-256) ** 3 + 1e-8 * 512 ** 2 * 256, abs=1e-3)
+    assert input_lsb[[0, -1]] == pytest.approx([-480, 480])
+    assert bow_lsb[8] == pytest.approx(1e-8 * (-240) ** 3 + 1e-8 * 480 ** 2 * 240, abs=1e-3)
 
 
 @pytest.mark.parametrize("text", ["", "input sampled bow\n1 2 3\n2 3 4\n",
