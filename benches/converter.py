@@ -103,10 +103,11 @@ def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None):
 
 
 # SOLVER SETTINGS
-# ngspice runs every deck with an XSPICE device at trtol 1, which keeps the latch's regeneration
-# resolved. Device bypass can freeze a latch near its balance point, so it stays off. `make
-# sim-accuracy` holds these settings against REFERENCE.
-SOLVER = [".options reltol=2e-3 klu"]
+# ngspice runs every deck with an XSPICE device at trtol 1. At reltol 2e-3 the time steps still
+# stepped over the latch's regeneration near balance, and comparator_decision on the same settings
+# left 2 of 20 half-LSB decisions unresolved at tt; 1e-3 resolved all of them. Device bypass can
+# freeze a latch near balance too, so it stays off. `make sim-accuracy` holds these against REFERENCE.
+SOLVER = [".options reltol=1e-3 klu"]
 REFERENCE = [".options reltol=1e-4"]
 
 

@@ -66,7 +66,7 @@ def plots():
 
 
 def title(corner):
-    return f"model at {corner}, parameters from block runs (extracted CDAC, schematic blocks)"
+    return f"model at {corner}, parameters from block runs (drawn blocks extracted)"
 
 
 def spectra(run, params, corner, values):
@@ -96,7 +96,7 @@ def spectra(run, params, corner, values):
     # The bench scales its residue by vref/512, which leaves a step at zero input; the model's curve
     # is in the array's own LSB
     front_end.write_curve(run / "model_curve.txt", values["curve_input"], values["curve_output"])
-    plot.plot_front_end(run / "front_end.png", f"front_end at {corner}, schematic blocks, extracted CDAC",
+    plot.plot_front_end(run / "front_end.png", f"front_end at {corner}, drawn blocks extracted",
                         {"model curve, array LSB": run / "model_curve.txt",
                          "front_end bench, vref/512": run / "blocks" / "front_end" / "front_end_curve.txt"})
 
@@ -120,6 +120,7 @@ def main():
     sample = under_mismatch()
     values = parameters()
     params = write_parameters(run / "model_parameters.txt", values)
+    print(f"front_end_sfdr_dbc = {front_end.sfdr_dbc(values['curve_input'], values['curve_output']):.2f}")
     if options.spectra or options.cross:
         if options.spectra:
             spectra(run, params, corner, values)
