@@ -7,7 +7,7 @@ COSIM_TOP := benches/frisar_logic_cosim_tb.sv
 VVP := build/cosim/frisar_logic.vvp
 
 .PHONY: all build venv model layout flow render check test signoff levels levels-mean model-check \
-        spectra cross-spectra clean
+        spectra full-scale cross-spectra sim-accuracy clean
 
 all: build levels
 
@@ -112,6 +112,13 @@ spectra: build venv
 	for plot in spectra linearity front_end; do cp $$out/$$plot.png doc/$${plot}_$(CORNER).png; done; \
 	grep -E '^(large|small|dither|density)_' $$out/command.log > build/spectra_$(CORNER).txt; \
 	cat build/spectra_$(CORNER).txt
+
+# Input at which the first code clips at each locked corner, and the SFDR 0.2 dB below it
+full-scale: build venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 3 signoff/frisar.toml model_full_scale --corner tt,ss_cold,ff_hot
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "$$corner: $$(grep -hE '^(full_scale_dbfs|near_full_scale_sfdr_dbc)' $(call SIM_OUT,model_full_scale,$$corner)/command.log | tr '\n' ' ')"; \
+	done | tee build/full_scale.txt
 
 cross-spectra: build venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/frisar.toml model_cross --corner $(CORNER)

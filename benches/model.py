@@ -16,6 +16,7 @@ from model.run import ModelError, run_model, write_parameters  # noqa: E402
 
 TONE_HZ = 31e3
 LARGE_DBFS = -1.0
+BELOW_CLIP_DB = 0.2
 SMALL_DBFS = -40.0
 SHORT = (16, 4096)
 LONG = (64, 16384)
@@ -30,6 +31,8 @@ def arguments():
     parser.add_argument("--spectra", action="store_true",
                         help="also convert with dither off and plot both, and run a code-density test")
     parser.add_argument("--cross", action="store_true", help="plot the cross-spectrum over 1 to 64 records")
+    parser.add_argument("--full-scale", action="store_true",
+                        help="the input at which the first code clips, and the spectrum just below it")
     return parser.parse_args()
 
 
@@ -121,6 +124,14 @@ def main():
     values = parameters()
     params = write_parameters(run / "model_parameters.txt", values)
     print(f"front_end_sfdr_dbc = {front_end.sfdr_dbc(values['curve_input'], values['curve_output']):.2f}")
+    if options.full_scale:
+        clip_dbfs = front_end.full_scale_dbfs(values["curve_input"], values["curve_output"])
+        tone_dbfs = clip_dbfs - BELOW_CLIP_DB
+        figures = report("near_full_scale", *averaged(*convert(run, "near_full_scale", (*SHORT, tone_dbfs), params)))
+        print(f"full_scale_dbfs = {clip_dbfs:.3f}")
+        print(f"near_full_scale_tone_dbfs = {tone_dbfs:.3f}")
+        print(f"near_full_scale_sfdr_dbc = {figures['sfdr_dbc']:.2f}")
+        return
     if options.spectra or options.cross:
         if options.spectra:
             spectra(run, params, corner, values)

@@ -117,6 +117,38 @@ def sfdr_dbc(input_lsb, output_lsb, tone_dbfs=TONE_DBFS):
     return float(-np.max(harmonics_dbc(input_lsb, output_lsb, tone_dbfs)))
 
 
+def extended(input_lsb, output_lsb, x):
+    """The curve at x, continued along its end segments outside its inputs, as the model takes it."""
+    segment = int(np.clip(np.searchsorted(input_lsb, x) - 1, 0, len(input_lsb) - 2))
+    slope = (output_lsb[segment + 1] - output_lsb[segment]) / (input_lsb[segment + 1] - input_lsb[segment])
+    return output_lsb[segment] + slope * (x - input_lsb[segment])
+
+
+def clip_input_lsb(input_lsb, output_lsb, top=511.0, bottom=-512.0):
+    """Smallest input magnitude, either sign, at which the sampled value reaches the top or bottom code."""
+    input_lsb, output_lsb = check_curve(input_lsb, output_lsb)
+    if np.any(np.diff(output_lsb) <= 0):
+        raise MeasurementError("the sampled values must rise with the input to find the clipping point")
+    limits = []
+    for target, sign in ((top, 1.0), (bottom, -1.0)):
+        low, high = 0.0, 4.0 * FULL_SCALE_LSB
+        if (extended(input_lsb, output_lsb, sign * high) - target) * sign < 0:
+            raise MeasurementError(f"the curve never reaches {target:g}")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if (extended(input_lsb, output_lsb, sign * middle) - target) * sign < 0:
+                low = middle
+            else:
+                high = middle
+        limits.append(high)
+    return float(min(limits))
+
+
+def full_scale_dbfs(input_lsb, output_lsb):
+    """Input at which the first code clips, in dBFS of the ideal full scale (+-vref, 512 LSB)."""
+    return float(20 * np.log10(clip_input_lsb(input_lsb, output_lsb) / FULL_SCALE_LSB))
+
+
 def sampled_curve(residue_lsb, codes):
     """Sampled input in LSB: the code that was applied plus the residue left on the top plates."""
     return np.asarray(codes, dtype=float) + np.asarray(residue_lsb, dtype=float)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.front_end import (EXPECTED_GAIN, FULL_SCALE_LSB, MeasurementError, harmonics_dbc,
+from measure.front_end import (EXPECTED_GAIN, FULL_SCALE_LSB, MeasurementError, clip_input_lsb, full_scale_dbfs, harmonics_dbc,
                                largest_bow_lsb, level_code, level_lsb, residues_lsb, sampled_curve,
                                sfdr_dbc, read_window_ns)
 
@@ -124,3 +124,25 @@ def test_curve_short_of_the_tone_fails():
     inputs, outputs = cubic_curve(1e-8)
     with pytest.raises(MeasurementError):
         sfdr_dbc(inputs[4:-4], outputs[4:-4])
+
+
+def test_clip_input_of_a_straight_curve_with_gain():
+    inputs = level_lsb()
+    assert clip_input_lsb(inputs, 1.04 * inputs) == pytest.approx(511 / 1.04, rel=1e-6)
+    assert full_scale_dbfs(inputs, 1.04 * inputs) == pytest.approx(20 * np.log10(511 / 1.04 / 512), abs=1e-6)
+
+
+def test_clip_input_takes_the_nearer_side_in_either_order():
+    inputs = level_lsb()
+    positive_early = inputs * 1.04 + 3.0
+    negative_early = inputs * 1.04 - 3.0
+    assert clip_input_lsb(inputs, positive_early) == pytest.approx(508 / 1.04, rel=1e-6)
+    assert clip_input_lsb(inputs, negative_early) == pytest.approx(509 / 1.04, rel=1e-6)
+
+
+def test_clip_input_refuses_a_falling_or_short_curve():
+    inputs = level_lsb()
+    with pytest.raises(MeasurementError):
+        clip_input_lsb(inputs, -inputs)
+    with pytest.raises(MeasurementError):
+        clip_input_lsb(inputs[:5], inputs[:5])
