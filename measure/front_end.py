@@ -11,15 +11,20 @@ from measure.levels import MeasurementError
 from measure.plates import read_wrdata
 
 # SCHEDULE
-# Level j samples (j/16 - 1) * 15/16 of full scale. The end levels stay inside the array's range at
-# every corner's gain, so no level is read with its code clamped at +-511 and the preamplifier steered. Each level is one conversion period of 16 clocks: cycle 15
-# starts at edge FIRST_EDGE + 16 j, sample falls four edges later, bits 8..0 switch at the edges of
-# cycles 6..14, and the residue is read just before the clock falls in cycle 14, where the last
-# decision starts. Sample starts low, so the boost capacitors charge before the first level.
+# Level j samples (j/16 - 1) * 15/16 of full scale, so the end levels stay inside the array's range at
+# every corner's gain and no level is read with its code clamped and the preamplifier steered. Each
+# level is one conversion period of 16 clocks: cycle 15 starts at edge FIRST_EDGE + 16 j, sample falls
+# four edges later, bits 8..0 switch at the edges of cycles 6..14, and the residue is read just before
+# the clock falls in cycle 14, where the last decision starts. Sample starts low, so the boost
+# capacitors charge before anything is sampled.
+# One conversion at level 0's input, whose residue is not read, comes first. On the extracted switch
+# at ss_cold the first turn-off after the start let the held top plates drift by 5 LSB in 30 ns, and
+# level 0 came out 16 LSB short, where every later level was on the line.
 LEVELS = 33
 CLOCK_NS = 62.5
 EDGE0_NS = 10.0
-FIRST_EDGE = 4
+WARM_UP_EDGE = 4
+FIRST_EDGE = WARM_UP_EDGE + 16
 EDGES_PER_LEVEL = 16
 READ_AFTER_EDGE_NS = (25.0, 30.0)
 FULL_SCALE_LSB = 512

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.front_end import (CLOCK_NS, EDGE0_NS, LEVELS, edge_ns, level_code, level_edge,  # noqa: E402
+from measure.front_end import (CLOCK_NS, EDGE0_NS, LEVELS, WARM_UP_EDGE, edge_ns, level_code, level_edge,  # noqa: E402
                                level_lsb, read_window_ns)
 
 BITS = 9
@@ -47,7 +47,8 @@ def pin_time(edge):
 
 def schedules(reference):
     """Pin changes of every level; the reference switches one bit a cycle, the bench all at bit 8's edge."""
-    sample, cmp_en = [], []
+    sample = [(pin_time(WARM_UP_EDGE), 1), (pin_time(WARM_UP_EDGE + 5), 0)]
+    cmp_en = [(pin_time(WARM_UP_EDGE + 6), 1), (pin_time(WARM_UP_EDGE + 16), 0)]
     up = {bit: [] for bit in range(BITS)}
     dn = {bit: [] for bit in range(BITS)}
     for level, code in enumerate(level_code(level_lsb())):
