@@ -39,7 +39,7 @@ cells/cdac.spice: scripts/gen_cdac.py
 # One Magic script a drawn block, each writing build/layout/CELL.gds. The generator clamps a device
 # it cannot draw and only logs "must be", so such a line fails the build.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := cdac
+LAYOUTS := cdac comparator_latch_input comparator
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -49,6 +49,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 	@! grep -n "must be" build/layout/$*.log || { rm -f $@; echo "generator refused a size in $<"; exit 1; }
+
+# The comparator script draws its latch input pair with the pair's own script
+build/layout/comparator.gds: layout/comparator_latch_input.tcl
 
 # OPENROAD FLOW
 # The stock flow on frisar_logic, then OpenSTA at the slow and fast corners; the log is build/flow.log

@@ -5,8 +5,6 @@ xregen drain_p drain_n clk_cmp set_b reset_b vdd vss comparator_regen
 xhold set_b reset_b out vdd vss comparator_hold
 .ends comparator
 
-* The latch input pair is a subcircuit of its own, so the noise testbench can bias it alone.
-
 .subckt comparator_preamp inp inn outp outn vdd vss
 * BIAS
 xrref1 vdd ref1 vss sky130_fd_pr__res_high_po w=0.35 l=27 $ 4 x 27 um, about 110 kohm for 10 uA
@@ -23,23 +21,25 @@ xmp outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 xmn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LOADS
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=100 $ about 48 kohm, gain near 8
-xrln vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=100
+* Four 25 um segments each, interleaved with the other load's in the layout.
+xrlp1 vdd load_p1 vss sky130_fd_pr__res_high_po w=0.69 l=25 $ about 48 kohm in all, gain near 8
+xrlp2 load_p1 load_p2 vss sky130_fd_pr__res_high_po w=0.69 l=25
+xrlp3 load_p2 load_p3 vss sky130_fd_pr__res_high_po w=0.69 l=25
+xrlp4 load_p3 outp vss sky130_fd_pr__res_high_po w=0.69 l=25
+xrln1 vdd load_n1 vss sky130_fd_pr__res_high_po w=0.69 l=25
+xrln2 load_n1 load_n2 vss sky130_fd_pr__res_high_po w=0.69 l=25
+xrln3 load_n2 load_n3 vss sky130_fd_pr__res_high_po w=0.69 l=25
+xrln4 load_n3 outn vss sky130_fd_pr__res_high_po w=0.69 l=25
 
 * BANDWIDTH LIMIT
 * One capacitor only. A full-scale input leaves the outputs up to 1.1 V apart, and they get about
 * 11 ns from the end of the next input step to the clock edge. Two crossed capacitors put the pole at
 * 54 MHz at ff, res high, cap high and 85 C, where the outputs were still 22 mV off and the half-LSB
-* decisions after a full-scale one came out wrong. Layout must balance the bottom plate parasitic,
-* which sits on outn only. Figures are from schematic runs of comparator_decision and comparator_noise.
+* decisions after a full-scale one came out wrong. The layout balances the bottom plate parasitic,
+* which sits on outn only, with a mirrored dummy whose plates both go to outp. Figures are from
+* schematic runs of comparator_decision and comparator_noise.
 xcbw outp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 19 fF a side, settles to 2 mV, noise below 0.32 mV
 .ends comparator_preamp
-
-.subckt comparator_latch_input gatep gaten clk drainp drainn vss
-xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, sets the evaluation current
-xmp drainp gatep tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm for a 0.05 mV latch term
-xmn drainn gaten tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends comparator_latch_input
 
 .subckt comparator_regen drainp drainn clk set_b reset_b vdd vss
 * CROSS-COUPLED PAIR
