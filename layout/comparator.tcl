@@ -39,7 +39,7 @@ pair mirror_dummy nfet_01v8 4 1 [slot 3 2.43] $y0 vss vss vss
 # INPUT QUAD
 # Each input device is two units of 4 um in a cross-coupled quad, A B over B A, with a dummy at
 # every row end. A is xmp (inp, drain pre_n), B is xmn (inn, drain pre_p).
-set top [next_channel row1_sd $top {vss tail pre_p pre_n}]
+set top [next_channel row1_sd $top {pre_p tail pre_n vss}]
 set y1 [expr {$top + $margin}]
 set top [channel row1_gate [expr {$y1 + 5.26 + $margin}] {inp inn vss}]
 set below row1_sd
@@ -47,7 +47,7 @@ set above row1_gate
 pair quad_lower nfet_01v8_lvt 4 0.5 [slot 0 1.93] $y1 pre_n inp tail
 pair quad_lower_dummy nfet_01v8_lvt 4 0.5 [slot 1 1.93] $y1 vss vss vss
 
-set top [next_channel row2_sd $top {vss tail pre_p pre_n}]
+set top [next_channel row2_sd $top {pre_p tail pre_n vss}]
 set y2 [expr {$top + $margin}]
 set top [channel row2_gate [expr {$y2 + 5.26 + $margin}] {inp inn vss}]
 set below row2_sd
@@ -143,12 +143,17 @@ rect metal4 [expr {$cap_x + 0.53}] [expr {$cy + 0.7}] [expr {$cap_x + 0.93}] [ex
 rect metal4 [expr {-$cap_x - 0.93}] [expr {$wire_y - 0.2}] [expr {$cap_x + 0.93}] [expr {$wire_y + 0.2}]
 square via3 2.925 $wire_y 0.4
 
+# The same m4 line below the capacitors on pre_n balances the top-plate line of pre_p
+set balance_y [expr {$cy - 1.8}]
+rect metal4 [expr {-$cap_x - 0.93}] [expr {$balance_y - 0.2}] [expr {$cap_x + 0.93}] [expr {$balance_y + 0.2}]
+square via3 -2.925 $balance_y 0.4
+
 # LATCH INPUT PAIR
 # Its tracks continue in the comparator's channels at the same heights.
 set y5 [expr {$wire_y + 4.0}]
 getcell comparator_latch_input child 0 0 parent 0um [um $y5]
 channel row5_sd [expr {$y5 + $latch_sd_base}] {drain_p|drain_n tail_latch vss}
-set top [channel row5_gate [expr {$y5 + $latch_gate_base}] {clk_cmp pre_p pre_n}]
+set top [channel row5_gate [expr {$y5 + $latch_gate_base}] {pre_p clk_cmp pre_n}]
 foreach {key chan net} {latch_sd,drainp row5_sd drain_p latch_sd,drainn row5_sd drain_n
     latch_sd,vss row5_sd vss latch_gate,clk row5_gate clk_cmp latch_gate,gatep row5_gate pre_p
     latch_gate,gaten row5_gate pre_n} {
@@ -158,7 +163,7 @@ foreach {key chan net} {latch_sd,drainp row5_sd drain_p latch_sd,drainn row5_sd 
 # REGENERATION AND HOLD, NFETS
 set top [next_channel row6_sd $top {vss set_b|reset_b drain_p|drain_n set|reset out_b|out}]
 set y6 [expr {$top + $margin}]
-set top [channel row6_gate [expr {$y6 + 1.76 + $margin}] {set_b reset_b set|reset out_b out}]
+set top [channel row6_gate [expr {$y6 + 1.76 + $margin}] {shield out_b set_b set|reset reset_b out}]
 set below row6_sd
 set above row6_gate
 pair regen_n nfet_01v8 0.5 0.15 [slot 0 1.58] $y6 set_b reset_b drain_p
@@ -169,7 +174,7 @@ pair hold_n2 nfet_01v8 0.42 0.15 [slot 3 1.58] $y6 vss out out_b
 # REGENERATION AND HOLD, PFETS
 set top [next_channel row7_sd $top {vdd drain_p|drain_n set_b|reset_b set|reset mid_out_b|mid_out out_b|out}]
 set y7 [expr {$top + $margin}]
-channel row7_gate [expr {$y7 + 2.31 + $margin}] {clk_cmp set_b reset_b set|reset out_b out}
+channel row7_gate [expr {$y7 + 2.31 + $margin}] {shield out_b set_b set|reset reset_b out vdd clk_cmp}
 set below row7_sd
 set above row7_gate
 pair reset_drain pfet_01v8 0.5 0.15 [slot 0 1.58] $y7 vdd clk_cmp drain_p
@@ -184,8 +189,9 @@ rect nwell -$well_x [expr {$y7 - 0.5}] $well_x [expr {$y7 + 2.31 + 0.5}]
 # TRUNKS
 foreach side {-1 1} {
     trunk vss [expr {$side * 13.0}] row0_sd row0_gate row1_sd row1_gate row2_sd row2_gate row3_sd row5_sd row6_sd
-    trunk vdd [expr {$side * 14.0}] load_bottom load_top row7_sd
+    trunk vdd [expr {$side * 14.0}] load_bottom load_top row7_sd row7_gate
     trunk tail [expr {$side * 1.6}] row0_sd row1_sd row2_sd
+    trunk shield [expr {$side * 14.0}] row6_gate row7_gate
 }
 trunk bias [reference_bar 3] row0_sd row0_gate
 rect metal3 [expr {[reference_bar 3] - 0.2}] $track_y(row0_gate,bias) [expr {[reference_bar 3] + 0.2}] [expr {$y3 + 2.55}]

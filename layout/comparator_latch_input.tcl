@@ -42,7 +42,9 @@ proc tag {text layer x y} {
 # A channel is a list of tracks upwards from base. A track named a|b carries net a on the left half
 # and its mirror image b on the right.
 proc channel {name base tracks} {
-    global track_y pitch
+    global track_y pitch channel_low channel_high
+    set channel_low($name) $base
+    set channel_high($name) [expr {$base + ([llength $tracks] - 1) * $pitch}]
     set k 0
     foreach track $tracks {
         foreach net [split $track |] {
@@ -101,11 +103,13 @@ proc trunk {net x args} {
 }
 
 # DEVICES
+# Every stub runs across its whole channel, whichever track it takes, so that a device and its
+# mirror image cross the same tracks although the two nets of a crossing pair sit at different heights.
 # Generator cells put their boundary's lower left at the box. A device of length l is l + 1.43 wide;
 # its diffusion starts 0.475 above the boundary, and the gate pad sits 0.275 (nfet) or 0.32 (pfet)
 # above the diffusion. below and above name the channels of the current row.
 proc device {name kind w l x y left gate right tie_side} {
-    global track_y below above
+    global track_y below above channel_low channel_high
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 botc 0
     set width [expr {$l + 1.43}]
@@ -114,7 +118,7 @@ proc device {name kind w l x y left gate right tie_side} {
     # source and drain down
     foreach sx [list [expr {$x + 0.57}] [expr {$x + $width - 0.57}]] net [list $left $right] {
         set ty $track_y($below,$net)
-        rect metal1 [expr {$sx - 0.115}] [expr {$ty - 0.13}] [expr {$sx + 0.115}] [expr {$y + 0.6}]
+        rect metal1 [expr {$sx - 0.115}] [expr {$channel_low($below) - 0.13}] [expr {$sx + 0.115}] [expr {$y + 0.6}]
         via1 $sx $ty
         reach $below $net $sx
     }
@@ -123,7 +127,7 @@ proc device {name kind w l x y left gate right tie_side} {
     set gx [expr {$x + $width / 2.0}]
     set gy [expr {$y + $w + 0.475 + ($pfet ? 0.32 : 0.275)}]
     set ty $track_y($above,$gate)
-    rect metal1 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] [expr {$ty + 0.13}]
+    rect metal1 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] [expr {$channel_high($above) + 0.13}]
     via1 $gx $ty
     reach $above $gate $gx
 
@@ -168,7 +172,7 @@ proc draw_latch_input {} {
     global below above mirror_map latch_sd_base latch_gate_base
     set mirror_map {gatep gaten gaten gatep drainp drainn drainn drainp}
     channel latch_sd $latch_sd_base {drainp|drainn tail vss}
-    channel latch_gate $latch_gate_base {clk gatep gaten}
+    channel latch_gate $latch_gate_base {gatep clk gaten}
     set below latch_sd
     set above latch_gate
     pair tail nfet_01v8 0.5 0.15 [slot 0 1.58] 0 tail clk vss
