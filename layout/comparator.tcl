@@ -36,28 +36,10 @@ pair mirror_reference nfet_01v8 4 1 [slot 1 2.43] $y0 vss bias bias
 pair mirror_tail_outer nfet_01v8 4 1 [slot 2 2.43] $y0 vss bias tail
 pair mirror_dummy nfet_01v8 4 1 [slot 3 2.43] $y0 vss vss vss
 
-# INPUT QUAD
-# Each input device is two units of 4 um in a cross-coupled quad, A B over B A, with a dummy at
-# every row end. A is xmp (inp, drain pre_n), B is xmn (inn, drain pre_p).
-set top [next_channel row1_sd $top {pre_p tail pre_n vss}]
-set y1 [expr {$top + $margin}]
-set top [channel row1_gate [expr {$y1 + 5.26 + $margin}] {inp inn vss}]
-set below row1_sd
-set above row1_gate
-pair quad_lower nfet_01v8_lvt 4 0.5 [slot 0 1.93] $y1 pre_n inp tail
-pair quad_lower_dummy nfet_01v8_lvt 4 0.5 [slot 1 1.93] $y1 vss vss vss
-
-set top [next_channel row2_sd $top {pre_p tail pre_n vss}]
-set y2 [expr {$top + $margin}]
-set top [channel row2_gate [expr {$y2 + 5.26 + $margin}] {inp inn vss}]
-set below row2_sd
-set above row2_gate
-pair quad_upper nfet_01v8_lvt 4 0.5 [slot 0 1.93] $y2 pre_p inn tail
-pair quad_upper_dummy nfet_01v8_lvt 4 0.5 [slot 1 1.93] $y2 vss vss vss
-
 # RESISTORS
 # Ten 25 um load segments in one guard ring, D A B A B | A B A B D, where A is xrlp and B xrln; the
-# halves are mirror images. The bias string is four 27 um bars beside them.
+# halves are mirror images. The bias string is four 27 um bars beside them. The loads sit under the
+# quad and turn their outputs up to it, which keeps pre_p and pre_n short.
 set top [next_channel row3_sd $top {vss}]
 set y3 [expr {$top + $margin}]
 set load_x -6.175
@@ -79,8 +61,8 @@ proc reference_bar {i} {
 }
 
 # Head tracks run over the bars' contact heads, 2.1 um tall
-channel load_bottom [expr {$y3 + 0.85}] {vdd a2 b2}
-channel load_top [expr {$load_top - 1.85}] {vdd b3|a3 a1|b1}
+channel load_bottom [expr {$y3 + 0.85}] {vdd a1|b1 b3|a3}
+channel load_top [expr {$load_top - 2.35}] {vdd a2 b2}
 
 proc head {chan net x} {
     global track_y
@@ -88,9 +70,9 @@ proc head {chan net x} {
     reach $chan $net $x
 }
 
-# A: vdd, bar 1, top to bar 3, bottom to bar 5, top to bar 7, pre_p; B is its mirror image
-foreach {chan net bar} {load_bottom vdd 1 load_top a1 1 load_top a1 3 load_bottom a2 3
-    load_bottom a2 5 load_top a3 5 load_top a3 7} {
+# A: vdd, bar 1, bottom to bar 3, top to bar 5, bottom to bar 7, pre_p; B is its mirror image
+foreach {chan net bar} {load_top vdd 1 load_bottom a1 1 load_bottom a1 3 load_top a2 3
+    load_top a2 5 load_bottom a3 5 load_bottom a3 7} {
     head $chan $net [load_bar $bar]
     head $chan [mirrored $net] [expr {-[load_bar $bar]}]
 }
@@ -99,16 +81,16 @@ foreach chan {load_bottom load_top} {
     head $chan vdd [load_bar 9]
 }
 
-# The outputs leave bars 2 and 7 on the pre_n and pre_p trunks
+# The outputs leave the tops of bars 2 and 7 on the pre_n and pre_p trunks
 proc stack {x y1 y2} {
     via1 $x $y1
     rect metal2 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y2 + 0.2}]
     via2 $x $y2
 }
-stack [load_bar 2] [expr {$y3 + 1.35}] [expr {$y3 + 2.35}]
-stack [load_bar 7] [expr {$y3 + 1.35}] [expr {$y3 + 2.35}]
+stack [load_bar 2] [expr {$load_top - 1.85}] [expr {$load_top - 0.85}]
+stack [load_bar 7] [expr {$load_top - 1.85}] [expr {$load_top - 0.85}]
 
-# Bias string: vdd, bar 0, top to bar 1, bottom to bar 2, top to bar 3, bias
+# Bias string: vdd, bar 0, top to bar 1, bottom to bar 2, top to bar 3, bias, all ends at the bottom
 proc bridge {x1 x2 y} {
     rect metal1 [expr {$x1 - 0.125}] [expr {$y - 0.15}] [expr {$x2 + 0.125}] [expr {$y + 0.15}]
 }
@@ -128,10 +110,29 @@ foreach x [list $load_x [expr {-$load_x}] $reference_x] {
     reach row3_sd vss $x
 }
 
+# INPUT QUAD
+# Each input device is two units of 4 um in a cross-coupled quad, A B over B A, with a dummy at
+# every row end. A is xmp (inp, drain pre_n), B is xmn (inn, drain pre_p).
+set top [next_channel row1_sd [expr {$reference_top + $margin - $pitch}] {pre_p tail pre_n vss}]
+set y1 [expr {$top + $margin}]
+set top [channel row1_gate [expr {$y1 + 5.26 + $margin}] {inp inn vss}]
+set below row1_sd
+set above row1_gate
+pair quad_lower nfet_01v8_lvt 4 0.5 [slot 0 1.93] $y1 pre_n inp tail
+pair quad_lower_dummy nfet_01v8_lvt 4 0.5 [slot 1 1.93] $y1 vss vss vss
+
+set top [next_channel row2_sd $top {pre_p tail pre_n vss}]
+set y2 [expr {$top + $margin}]
+set top [channel row2_gate [expr {$y2 + 5.26 + $margin}] {inp inn vss}]
+set below row2_sd
+set above row2_gate
+pair quad_upper nfet_01v8_lvt 4 0.5 [slot 0 1.93] $y2 pre_p inn tail
+pair quad_upper_dummy nfet_01v8_lvt 4 0.5 [slot 1 1.93] $y2 vss vss vss
+
 # BANDWIDTH CAPACITOR
 # xcbw has its top plate on pre_p and its bottom plate on pre_n. Its mirror image is a dummy with both
 # plates on pre_p, so that each output carries one bottom plate's parasitic to the substrate.
-set cy [expr {$reference_top + 2.5}]
+set cy [expr {$top + 2.5}]
 set cap_x 7.0
 set wire_y [expr {$cy + 1.8}]
 getcell $mim child 0 0 parent [um -$cap_x] [um $cy]
@@ -195,8 +196,10 @@ foreach side {-1 1} {
 }
 trunk bias [reference_bar 3] row0_sd row0_gate
 rect metal3 [expr {[reference_bar 3] - 0.2}] $track_y(row0_gate,bias) [expr {[reference_bar 3] + 0.2}] [expr {$y3 + 2.55}]
-trunk pre_p 2.925 row1_sd row2_sd row5_gate
-trunk pre_n -2.925 row1_sd row2_sd row5_gate
+foreach {net x} {pre_p 2.925 pre_n -2.925} {
+    trunk $net $x row1_sd row2_sd row5_gate
+    rect metal3 [expr {$x - 0.2}] [expr {$load_top - 1.05}] [expr {$x + 0.2}] $track_y(row1_sd,$net)
+}
 trunk inp 4.0 row1_gate row2_gate
 trunk inn -4.0 row1_gate row2_gate
 trunk clk_cmp 0 row5_gate row7_gate
