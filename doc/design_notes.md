@@ -764,3 +764,108 @@ model on the same dither codes, at tt and ff_hot. The mean codes must agree with
   ff_hot and 0.04 LSB at tt, so the front_end curve lies within the 0.25 LSB of the design review
   (M2) at both corners. The sweeps are scratch runs of the model on the make target's files and are
   not in the project.
+
+## Comparator layout
+
+The comparator is drawn as one cell by layout/comparator.tcl, which Magic runs in batch
+(`make layout`, into build/layout/comparator.gds). It first sources layout/comparator_latch_input.tcl,
+which draws the StrongARM input pair and its tail as a cell of its own, and places that cell inside
+the comparator. Run alone, the same script labels the cell's ports and writes
+build/layout/comparator_latch_input.gds, which the noise testbench needs because it biases the pair
+alone. The copy inside the comparator carries no labels, so the flattened comparator has one name on
+each net. doc/comparator_layout.png and doc/comparator_latch_input_layout.png are rendered from the
+GDS by scripts/render_layout.py (`make render`).
+
+Every device comes from Magic's sky130 generator with its own guard ring and no gate contact at the
+bottom. Sources and drains leave downwards on m1 and gates upwards, onto m2 tracks in a channel below
+and above each row. m3 trunks join the channels, and the two halves of the cell are mirror images
+about its vertical axis, with every p-side net on the left.
+
+| region, from the bottom | devices | matching |
+|---|---|---|
+| mirror row | xmref, xmtail1, xmtail2 as six 4 µm units and two dummies | D T R T, T R T D, interdigitated and centred |
+| loads and bias string | xrlp, xrln as four 25 µm segments each in one guard ring; the four 27 µm bars of the bias string beside them | D A B A B, A B A B D, each half the mirror image of the other, a dummy at each end |
+| input quad | xmp, xmn as two 4 µm units each in two rows, a dummy at every row end | A B over B A, common centroid |
+| bandwidth capacitor | xcbw on the left, a dummy with both plates on pre_p on the right | each output carries one bottom plate |
+| latch input cell | comparator_latch_input, its tail as two 0.5 µm halves | mirrored about the axis |
+| regeneration and hold | nfet row, then pfet row, of comparator_regen and comparator_hold | mirrored about the axis, set_b side on the left |
+
+The dummies have every terminal on vss (the loads' dummies on vdd), so LVS drops them. pre_p and
+pre_n leave the loads from the tops of their last segments and run on two m3 trunks up through the
+quad and the capacitor row to the latch input gates. An m4 line joins the capacitors' top plates to
+pre_p, and an equal m4 line below them on pre_n keeps the two outputs alike.
+
+| label | kind |
+|---|---|
+| inp, inn, clk_cmp, out, vdd, vss | ports, on m2 |
+| pre_p, pre_n, drain_p, drain_n, set_b, reset_b | inner nets probed by the benches, on m2 |
+
+Two schematic changes came with the drawing. comparator_latch_input moved into
+cells/comparator_latch_input.spice with its devices unchanged, and each load is now four series
+segments of 25 µm, as drawn. The segments add three contact heads each, so the loads are about 3%
+higher. At tt the schematic's comparator_noise gave gain 8.435 and 0.245 mV rms with the segments
+against 8.193 and 0.244 mV rms with one 100 µm bar (ngspice on the deck of
+`signoff sim signoff/frisar.toml comparator_noise --corner tt --schematic`, loads edited by hand).
+
+### Results
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| comparator_offset_systematic, mV, extracted, no mismatch | +0.015 | 0.000 | +0.029 | `signoff run signoff/comparator.toml`, commit 9368715 |
+| comparator_offset.offset_mv, schematic, no mismatch | +0.005 | 0 | +0.005 | the comparator offset section above |
+
+| figure at tt | extracted | schematic | run |
+|---|---|---|---|
+| comparator_noise.vn_rms_mv | 0.190 | 0.245 | `signoff sim signoff/frisar.toml comparator_noise --corner tt` and the same with `--schematic` |
+| comparator_noise.gain | 8.33 | 8.43 | same |
+| comparator_decision.errors | 0 | 0 | `signoff sim signoff/frisar.toml comparator_decision --corner tt`, each vcm_in of 0.8, 0.9, 1.0 |
+| comparator_decision.t_decide_ns | 1.40 | 0.48 | same |
+| comparator_offset.offset_mv | +0.015 | +0.005 | `signoff sim signoff/frisar.toml comparator_offset --corner tt --samples 0` |
+
+All extracted runs are on commit 9368715. The extracted noise is lower because the wiring adds about
+15 fF to each preamplifier output, which lowers its pole. The same wiring and about 14 fF on each of
+set_b and reset_b slow the decision to 1.4 ns, well inside the 31 ns half period at tt.
+
+| figure | value | run |
+|---|---|---|
+| comparator.area_um2 | 2,611 µm² (cell 28.4 × 92.0 µm) | `signoff run signoff/comparator.toml`, report.json |
+| comparator.wiring_fF | 198.4 fF | same |
+| comparator_latch_input.area_um2 | 72.6 µm² | same |
+| comparator_latch_input.wiring_fF | 9.2 fF | same |
+| `signoff extract signoff/comparator.toml comparator_latch_input comparator`, extraction and LVS | 1.9 s wall clock | |
+| `signoff run signoff/comparator.toml`, whole, with the fault | 47 s wall clock, 35 s of it the three offset runs | |
+
+The planted fault tests/cases/comparator_quad_gate_swap.patch types the upper row of the input quad
+with the other side's gate, so each input device has one unit on either input. LVS fails it.
+
+### Failures
+
+- **Via enclosures.** The first drawing failed DRC with 163 via.5a and 75 m2.5 errors in KLayout and
+  1,320 via.5a errors in Magic, among others (`signoff run signoff/comparator.toml`). Square via
+  contacts of 0.26 µm on 0.23 µm stubs and 0.26 µm tracks leave 0.055 µm of metal, where two adjacent
+  edges need 0.085 µm. Every via1 and via2 now sits on 0.32 µm pads, tracks are 0.32 µm wide, and the
+  li around each guard-ring tie covers the ring's corner, which removed a notch (li.3).
+- **Offset from the order of the tracks.** Reordering the gate channels to keep clk_cmp away from
+  set_b moved the extracted offset from −0.04, +0.24 and −0.40 mV to −0.88, −0.75 and −1.03 mV (tt,
+  ss_cold, ff_hot, `signoff run signoff/comparator.toml`), and ff_hot failed the ±1 mV row. The
+  cross-coupled nets need tracks that span both halves, and set_b and reset_b sat at different
+  heights. Every gate stub came up from below and ended at its own track, so the stubs of reset_b
+  crossed two more tracks than those of set_b, and reset_b carried 13.0 fF against 12.4 fF on set_b
+  (extracted netlist). Every stub now runs across its whole channel, the gate channels of the latch
+  are in mirrored order with a vdd track at each end, and set_b and reset_b differ by 0.08 fF.
+  ff_hot then gave −0.06 mV (`signoff sim signoff/comparator.toml comparator_offset --corner ff_hot`).
+- **Decisions after a full-scale one at a crossing, extracted.** At ff_passives_high (ff, 1.89 V,
+  85 C, res and cap high) the extracted comparator gave comparator_decision.errors = 8 and
+  t_decide_ns = 31 at vcm_in 0.8 and 1.0, where the schematic gives 0 and 0.38 ns
+  (`signoff sim signoff/crossings.toml comparator_decision --corner ff_passives_high --at vcm_in=0.8`,
+  with and without `--schematic`). A hand run of that deck on the first floorplan printed each
+  decision. The six wrong ones are the half-LSB decisions that follow a full-scale one of the other
+  sign, and at their clock edge the preamplifier outputs were still 5.5 mV on the side of the
+  full-scale input, where −12 mV was expected. Taking that residue of 17.5 mV and the schematic's
+  1.9 mV (the comparator section above) as exponential, the output time constant is about 1.5 times
+  the schematic's. The extracted wiring adds about 15 fF to each output. With
+  the loads first drawn above the quad, pre_p carried 18.1 fF of wiring, and moving them under the
+  quad, so that the outputs turn up into it, cut that to 15.4 fF and left the eight errors
+  unchanged. ss_cold_high passes with 0 errors and 1.86 ns. The miss stands in signoff/pending and
+  needs a faster preamplifier pole at this corner, either less wiring on the outputs than this
+  floorplan allows or a change to the circuit, whose noise and gain must then be run again.
