@@ -845,15 +845,15 @@ with the other side's gate, so each input device has one unit on either input. L
   contacts of 0.26 µm on 0.23 µm stubs and 0.26 µm tracks leave 0.055 µm of metal, where two adjacent
   edges need 0.085 µm. Every via1 and via2 now sits on 0.32 µm pads, tracks are 0.32 µm wide, and the
   li around each guard-ring tie covers the ring's corner, which removed a notch (li.3).
-- **Offset from the order of the tracks.** Reordering the gate channels to keep clk_cmp away from
-  set_b moved the extracted offset from −0.04, +0.24 and −0.40 mV to −0.88, −0.75 and −1.03 mV (tt,
+- **Offset from the order of the tracks.** Reordering the tracks to put clk_cmp between pre_p and
+  pre_n and away from set_b moved the extracted offset from −0.04, +0.24 and −0.40 mV to −0.88, −0.75 and −1.03 mV (tt,
   ss_cold, ff_hot, `signoff run signoff/comparator.toml`), and ff_hot failed the ±1 mV row. The
   cross-coupled nets need tracks that span both halves, and set_b and reset_b sat at different
   heights. Every gate stub came up from below and ended at its own track, so the stubs of reset_b
   crossed two more tracks than those of set_b, and reset_b carried 13.0 fF against 12.4 fF on set_b
   (extracted netlist). Every stub now runs across its whole channel, the gate channels of the latch
-  are in mirrored order with a vdd track at each end, and set_b and reset_b differ by 0.08 fF.
-  ff_hot then gave −0.06 mV (`signoff sim signoff/comparator.toml comparator_offset --corner ff_hot`).
+  are in mirrored order with a vdd track at each end, and set_b and reset_b differ by 0.08 fF. The
+  vdd tracks alone had given −1.31 mV at ff_hot, and with the stubs ff_hot gave −0.06 mV (`signoff sim signoff/comparator.toml comparator_offset --corner ff_hot`).
 - **Decisions after a full-scale one at a crossing, extracted.** At ff_passives_high (ff, 1.89 V,
   85 C, res and cap high) the extracted comparator gave comparator_decision.errors = 8 and
   t_decide_ns = 31 at vcm_in 0.8 and 1.0, where the schematic gives 0 and 0.38 ns
