@@ -858,14 +858,20 @@ with the other side's gate, so each input device has one unit on either input. L
   85 C, res and cap high) the extracted comparator gave comparator_decision.errors = 8 and
   t_decide_ns = 31 at vcm_in 0.8 and 1.0, where the schematic gives 0 and 0.38 ns
   (`signoff sim signoff/crossings.toml comparator_decision --corner ff_passives_high --at vcm_in=0.8`,
-  with and without `--schematic`). A hand run of that deck on the first floorplan printed each
-  decision. The six wrong ones are the half-LSB decisions that follow a full-scale one of the other
-  sign, and at their clock edge the preamplifier outputs were still 5.5 mV on the side of the
-  full-scale input, where −12 mV was expected. Taking that residue of 17.5 mV and the schematic's
-  1.9 mV (the comparator section above) as exponential, the output time constant is about 1.5 times
-  the schematic's. The extracted wiring adds about 15 fF to each output. With
-  the loads first drawn above the quad, pre_p carried 18.1 fF of wiring, and moving them under the
-  quad, so that the outputs turn up into it, cut that to 15.4 fF and left the eight errors
-  unchanged. ss_cold_high passes with 0 errors and 1.86 ns. The miss stands in signoff/pending and
-  needs a faster preamplifier pole at this corner, either less wiring on the outputs than this
-  floorplan allows or a change to the circuit, whose noise and gain must then be run again.
+  with and without `--schematic`). A hand run of that deck printed each decision. The six wrong ones
+  are the half-LSB decisions that follow a full-scale one of the other sign. That input step ends
+  at 520.5 ns, and the preamplifier's output difference falls from 646 mV at 521 ns to 31 mV at
+  529 ns, a time constant of about 2.6 ns, so it is still on the side of the full-scale input when
+  the latch fires at about 531 ns.
+  Hand runs of the same deck located the load. With every wiring capacitor of the extracted
+  netlist removed the deck passes, and so it does with only the 2.23 fF between pre_p and pre_n
+  removed (0 errors, 1.46 ns), while 1.1 fF there still fails. On the schematic, 14 fF from each
+  output to vss still passes (0 errors, 0.38 ns). The wiring adds about 15 fF to each output in all,
+  of which 3.4 fF and 1.5 fF of the coupling between them come from the capacitor row (extraction
+  of a copy without it). With the loads first drawn above the quad, pre_p carried 18.1 fF, and
+  moving them under it cut that to 15.4 fF and left the eight errors unchanged. The locked corners
+  pass on the extracted comparator (`signoff sim signoff/frisar.toml comparator_decision --corner
+  ss_cold,ff_hot --at vcm_in=0.8,1.0`: 0 errors, 2.16 and 1.06 ns), and so do the crossings
+  ss_cold_high, ff_hot_low and ss_passives_low (0 errors, 1.86, 1.24 and 1.86 ns). The miss stands
+  in signoff/pending. The preamplifier's recovery at this crossing has too little margin for any
+  wiring on its outputs, so the fix is in the circuit, whose noise and gain must then be run again.
