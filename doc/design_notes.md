@@ -872,6 +872,6 @@ with the other side's gate, so each input device has one unit on either input. L
   moving them under it cut that to 15.4 fF and left the eight errors unchanged. The locked corners
   pass on the extracted comparator (`signoff sim signoff/frisar.toml comparator_decision --corner
   ss_cold,ff_hot --at vcm_in=0.8,1.0`: 0 errors, 2.16 and 1.06 ns), and so do the crossings
-  ss_cold_high, ff_hot_low and ss_passives_low (0 errors, 1.86, 1.24 and 1.86 ns). The miss stands
+  ss_cold_high, ff_hot_low and ss_passives_low at vcm_in 0.8 (0 errors, 1.68, 1.24 and 1.86 ns). The miss stands
   in signoff/pending. The preamplifier's recovery at this crossing has too little margin for any
   wiring on its outputs, so the fix is in the circuit, whose noise and gain must then be run again.
