@@ -812,7 +812,7 @@ against 8.193 and 0.244 mV rms with one 100 µm bar (ngspice on the deck of
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
 | comparator_offset_systematic, mV, extracted, no mismatch | +0.015 | 0.000 | +0.029 | `signoff run signoff/comparator.toml`, commit 9368715 |
-| comparator_offset.offset_mv, schematic, no mismatch | +0.005 | 0 | +0.005 | the comparator offset section above |
+| comparator_offset_systematic, mV, schematic, no mismatch | +0.005 | 0.000 | +0.005 | `signoff sim signoff/comparator.toml comparator_offset --schematic` |
 
 | figure at tt | extracted | schematic | run |
 |---|---|---|---|
@@ -872,6 +872,7 @@ with the other side's gate, so each input device has one unit on either input. L
   moving them under it cut that to 15.4 fF and left the eight errors unchanged. The locked corners
   pass on the extracted comparator (`signoff sim signoff/frisar.toml comparator_decision --corner
   ss_cold,ff_hot --at vcm_in=0.8,1.0`: 0 errors, 2.16 and 1.06 ns), and so do the crossings
-  ss_cold_high, ff_hot_low and ss_passives_low at vcm_in 0.8 (0 errors, 1.68, 1.24 and 1.86 ns). The miss stands
-  in signoff/pending. The preamplifier's recovery at this crossing has too little margin for any
-  wiring on its outputs, so the fix is in the circuit, whose noise and gain must then be run again.
+  ss_cold_high, ff_hot_low and ss_passives_low at vcm_in 0.8 (0 errors, 1.68, 1.24 and 1.86 ns).
+  The miss stands in signoff/pending. The preamplifier's recovery at this crossing has too little
+  margin for any wiring on its outputs, so the fix is in the circuit, whose noise and gain must then
+  be run again.
