@@ -46,8 +46,9 @@ save v(out) v(supply)
 * BISECTION
 * Two searches run side by side, one from each held state, and the threshold is their mean. Their
 * difference is the comparator's memory of the last decision.
+* Ten steps leave 39 uV between the bounds, a hundredth of an LSB
 let range = 20m
-let steps = 12
+let steps = 10
 let low_bound = vector(2)
 let high_bound = vector(2)
 let low_bound[0] = -range

@@ -66,7 +66,8 @@ echo "ladder_ua = $&ladder_ua"
 echo "vcm_v = $&vcm_v"
 
 * CONVERSIONS
-tran 0.5n 16.4u
+* A 5 ns longest step took a third off the run and moved no plate voltage in the sixth decimal at tt
+tran 0.5n 16.4u 0 5n
 linearize v(ditp) v(ditn)
 let vref_ideal = $vref_text
 let step = 0.5n
