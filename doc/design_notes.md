@@ -1056,3 +1056,68 @@ with the other side's gate, so each input device has one unit on either input. L
   The miss stands in signoff/pending. The preamplifier's recovery at this crossing has too little
   margin for any wiring on its outputs, so the fix is in the circuit, whose noise and gain must then
   be run again.
+
+## CI time
+
+A clean clone of commit 8814629, run as CI runs it on 8 cores, took 58 min 11 s of wall time and 336
+CPU minutes. front_end ran 26 times at about 8 CPU minutes each and made two thirds of it, the levels
+bench 13% and levels_cm 10%. On a machine of 2 cores that is about 170 minutes, past CI's limit of
+120. The budget is 130 CPU minutes and 30 minutes of wall time on 8 cores with the switch and the
+comparator drawn, so that the dither DAC, the array switches, the clock buffer and the core still fit
+in 150. We made the long decks cheaper. No corner, sample, crossing or fault was dropped, no bench
+shares results with another, and nothing is cached.
+
+### Where the time points went
+
+Scratch runs of the decks that signoff wrote at tt (ngspice's `rusage all`, schematic blocks and the
+extracted array, commit 8814629):
+
+- **front_end.** 12,040 accepted time points in the first 4.2 µs, 42% of them within 2.5 ns after a
+  rising clock edge and 39% after a falling one, where the latch decides. 3 ms a Newton iteration, two
+  thirds of it in the devices' load. Device bypass saved 2% and KLU 4% at reltol 1e-4.
+- **Converter decks.** ngspice runs every deck that holds an XSPICE device at trtol 1 ("Reducing trtol
+  to 1 for xspice 'A' devices" in the log). With trtol 7 (`.options xtrtol=7`) at reltol 2e-3 or
+  1e-3 the 5 µs deck gave wrong codes (31 and 1 against 13), so the converter keeps trtol 1.
+
+### Attempts
+
+- **front_end, solver settings alone.** At reltol 1e-4, trtol 30 took 24% off the run and moved the
+  first three levels by 0.002 LSB, trtol 70 took 48% off and moved them by 0.028 LSB, the same as
+  reltol 1e-3. The error follows the product of reltol and trtol, so the settings alone could not
+  reach the aim of 1 CPU minute within 0.02 LSB.
+- **front_end, schedule.** The residue is read while the clock is high, with the latch in reset. The
+  latch's decisions leave no charge on the held top plates, so the bench now holds the clock pin at
+  vdd through its 50 Ω and applies each level's code at once at bit 8's edge. With KLU and a 20 ns
+  longest step the 33 levels took 56 CPU seconds at tt instead of 500, and no level moved by more
+  than 0.0026 LSB against the reference deck (clock running, one bit a cycle, reltol 1e-4, 5 ns grid)
+  on the same netlists. scripts/gen_front_end.py writes both decks, the reference with --reference.
+- **front_end, the first level on the extracted switch.** With the sampling switch and comparator_input
+  drawn, ss_cold gave front_end.sfdr_dbc 71.9 dBc and a bow of 14.1 LSB. Level 0 was sampled right
+  (−479.93 LSB on the top plates at the sampling instant), then the held plates drifted by 5 LSB in
+  the next 30 ns, and the level came out 16 LSB short while every other level lay on the line. It is
+  the first turn-off of the switch after the start. The bench now converts once at level 0's input
+  before the first level it reads, and ss_cold gave 80.05 dBc and a bow of 0.17 LSB
+  (`signoff sim signoff/frisar.toml front_end --corner ss_cold`, commit 13d8bd2). The first
+  conversion after power-up is a case of its own, which a first_sample row will hold.
+- **Converter decks, schedule.** The first conversion after reset is never dithered, so the level runs
+  convert it before their first level and drop it, and keep every later conversion, because each
+  level's input steps 30 ns after sample rises, early in its sampling phase. The levels bench went from
+  4 conversions a level (2 dropped) to 2, 65.35 µs to 34.35 µs, and levels_cm from 17.35 µs to 10.35
+  µs. In a levels_cm run at tt on the old schedule (commit 16e5b3a) the first conversion of every
+  level but the first already lay within the spread of that level's kept codes.
+- **Converter decks, solver settings.** Device bypass can freeze a latch near balance, and bypass
+  without KLU was slower than neither (57 and 45 s for 5 µs at tt). comparator_decision with the
+  converter's settings in place of its own (trtol 1, `tran 5n`) left 2 of 20 decisions unresolved at
+  reltol 2e-3 and 12 at 5e-3, and none at 1e-3 or 1e-4 (tt, vcm_in 0.9, schematic comparator). The
+  converter decks now run at reltol 1e-3 with KLU and no bypass. On the drawn blocks at tt a 5 µs
+  deck took 74.5 s at reltol 1e-3 against 197 s at the reference 1e-4, with the same codes. A
+  charge tolerance of 1e-15 at reltol 2e-3 resolved every decision of comparator_decision too, but
+  cost the same.
+- **Block decks.** dither's transient took a 0.5 ns longest step over 16.4 µs. A 5 ns longest step took
+  41 s to 27 s at tt and moved no dither plate voltage in the sixth decimal, and the settling error
+  by 1 nV. comparator_offset's bisection went from 12 to 10 steps, which leaves 39 µV between the
+  bounds.
+- **Rows that read a run already made.** The model bench runs front_end at every corner and sample
+  and prints the largest harmonic of the curve that it takes (model.front_end_sfdr_dbc). The locked
+  corners' front_end_sfdr row reads that figure, and front_end_sfdr_mismatch holds it over the model's
+  10 samples, so the three front_end runs of their own are gone. The crossings keep theirs.
