@@ -224,3 +224,128 @@ findings, and what we did with each:
 The reviewer found sound: charge conservation on the joined node (bow under 0.01 LSB in its probe),
 the pass range at the first decision, break-before-make in both directions, kickback recovery, the
 offset that the vcm reset adds (about 0.1 mV), leakage, and the charge that the reset returns to vcm.
+
+Review after the third landing
+------------------------------
+
+The whole specification was built, with the CDAC drawn. The landed project was run from a clean clone,
+its benches and netlists were read, and the model was run on inputs that no bench uses. Two more
+readings then checked the work orders for the drawn blocks against the landed files, with short decks
+at one corner. The ids below are these reviews' own. Items marked open come with later blocks and
+stand in signoff/pending where they are rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - CI took 336 CPU minutes and 58 minutes of wall time on 8 cores, about 170 minutes on 2 cores,
+       past CI's limit. front_end ran 26 times at about 8 CPU minutes each.
+     - high
+     - front_end holds its clock pin and applies each level's code at once, with KLU and a 20 ns
+       longest step. The converter decks drop only the first conversion after reset, and run without
+       bypass, with KLU. dither and comparator_offset are shorter. front_end_sfdr at the locked
+       corners reads the model bench's own curve. .ci/run prints its wall time and CPU minutes.
+     - CI's printed time and the README. The plan and the attempts are in the design notes (CI time).
+   * - N2
+     - The array's gain makes the codes clip about 0.33 dB below ±vref, and front_end's end levels were
+       read with the code clamped at ±511 and the preamplifier steered, which bent the curve's ends.
+     - medium
+     - front_end's 33 levels span ±480 LSB, inside the array's range at every corner's gain, and the plot
+       says so. `make full-scale` gives the input at which the first code clips at each corner and the
+       model's SFDR 0.2 dB below it.
+     - tests/test_front_end.py (levels inside the array at a gain of 1.06, clipping point of a known
+       curve). The datasheet's full-scale table.
+   * - N3
+     - Under mismatch the front end sets SFDR (the worst of 10 samples gave 72.8 dBc with its own
+       front_end curve), and no row held the front end's harmonic under the samples.
+     - medium
+     - The model bench prints the largest harmonic of the curve it takes, model.front_end_sfdr_dbc, at
+       every corner and sample.
+     - rows front_end_sfdr (locked corners) and front_end_sfdr_mismatch (10 samples, 74 dBc).
+   * - N4
+     - The logic takes about half of the power, most of its flip-flops clocked while idle.
+     - low
+     - Open. Clock gating and no dummy loads come with the standby mode.
+     - the power row, and the logic power that the power bench prints.
+   * - N5
+     - Stress beyond the kit's model range: the latch's reset edge kicks the preamplifier outputs above
+       vdd, the switch's pmid node falls to −0.6 V beside the sampled node, and comparator_input's
+       NAND stack node floats at −0.2 V.
+     - low
+     - The drawn switch sits in a p+ guard ring tied to vss, and the pmid devices' own rings are joined
+       to it. Open: the kickback and the stack node come with the comparator's next change.
+     - layout/bootstrap_switch.tcl and its DRC and LVS in signoff/bootstrap_switch.toml.
+   * - N6
+     - The mean codes of 16 conversions of a DC input are not monotonic in 1/16 LSB steps, because 16
+       consecutive LFSR codes hold only 6 to 12 of the 16 values.
+     - none
+     - None. Averaged spectra see the whole distribution. The datasheet says so.
+     - the datasheet's note on dither.
+   * - P1
+     - Once a block is drawn, a fault that patches only its schematic is never simulated.
+     - high
+     - slow_gate_discharge plants the narrow discharge devices in layout/bootstrap_switch.tcl as well,
+       with build = "make layout". Open for dither_ditn_same_code until the dither DAC is drawn.
+     - the faults check of signoff/frisar.toml, which expects spec:sfdr to fail.
+   * - P2
+     - A drawn comparator is one flat extracted subcircuit, so comparator_noise could no longer place
+       comparator_latch_input.
+     - high
+     - comparator_latch_input is a leaf of its own, drawn by layout/comparator_latch_input.tcl and
+       placed inside the comparator's layout. Both are listed with their layouts.
+     - comparator_noise on the extracted comparator and latch input, every corner and crossing.
+   * - P3
+     - The wire estimates in frisar_core are ideal capacitors, which LVS of the core refuses.
+     - high
+     - Open. They move to a file of their own when the core is drawn.
+     - LVS of the core, when it is drawn.
+   * - P4
+     - The earlier aims left CI at 155 to 160 CPU minutes with every block drawn.
+     - medium
+     - Replaced by the tighter aims of S4.
+     - CI's printed time.
+   * - P5
+     - The dither bench reads taps that the match may merge once the ladder is drawn.
+     - medium
+     - Open. Every probed net is labelled in the top cell of each drawn block (the switch's gate, the
+       comparator's pre_p, pre_n, drain_p, drain_n, set_b and reset_b, comparator_input's connect,
+       connect_b and reset); the taps come with the dither DAC's drawing.
+     - bootstrap and comparator_noise on the extracted blocks.
+   * - R2
+     - comparator_decision with the converter decks' settings left 7 to 13 of 20 half-LSB decisions
+       unresolved, which the converter's many time points at each edge hid.
+     - low
+     - The converter decks run at reltol 1e-3 without bypass, at which comparator_decision resolves
+       every decision with the converter's settings. `make sim-accuracy` checks it.
+     - `make sim-accuracy`, recorded in the design notes.
+   * - Q3
+     - The cheaper front_end was held against the reference on the schematic only, while the extracted
+       blocks change its time constants.
+     - medium
+     - Both front_end decks come from scripts/gen_front_end.py, the reference with --reference, and
+       `make sim-accuracy` compares them on the netlists as they stand, drawn blocks extracted.
+     - `make sim-accuracy`, rerun after each drawn block and recorded.
+   * - Q4
+     - A comparator drawn as leaves under a schematic parent would leave the nets between its stages
+       as ideal wires, and the offset row would miss the drain-node imbalance.
+     - medium
+     - The comparator is drawn as one cell and listed with its layout, with comparator_latch_input
+       inside it.
+     - row comparator_offset_systematic in signoff/comparator.toml.
+   * - S4
+     - At the earlier aims the count was 135 to 145 CPU minutes before the new blocks.
+     - high
+     - The count comes first, redone from the clean-clone run.
+     - the design notes (CI time) and CI's printed time.
+   * - S5
+     - The accuracy check ran only at tt and ff_hot, while the latch regenerates slowest at ss_cold.
+     - medium
+     - `make sim-accuracy` runs at tt, ss_cold, ff_hot and ss_cold_high, and includes comparator_decision
+       with the converter's settings.
+     - `make sim-accuracy`.
