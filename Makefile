@@ -7,7 +7,7 @@ COSIM_TOP := benches/frisar_logic_cosim_tb.sv
 VVP := build/cosim/frisar_logic.vvp
 
 .PHONY: all build venv model layout flow render check test signoff levels levels-mean model-check \
-        spectra cross-spectra clean
+        spectra cross-spectra sim-accuracy sim-accuracy-all clean
 
 all: build levels
 
@@ -118,6 +118,44 @@ cross-spectra: build venv
 	@out=$(call SIM_OUT,model_cross,$(CORNER)); \
 	cp $$out/cross_spectra.png doc/cross_spectra_$(CORNER).png; \
 	grep '^cross floor' $$out/command.log | tee build/cross_spectra_$(CORNER).txt
+
+# SOLVER SETTINGS AGAINST THE REFERENCE
+# front_end, a short converter run and comparator_decision, each with the benches' settings and with
+# the reference ones, on the netlists of the models configuration. About 25 CPU minutes a corner, so
+# it stays out of CI. Its configuration is outside signoff/, where `make signoff` would run it.
+# sim-accuracy-all runs the four corners in one signoff sim, two runs at a time.
+ACCURACY := benches/accuracy/sim_accuracy.toml
+ACCURACY_BENCHES := front_end_reference converter_settings front_end comparator_decision comparator_decision_converter
+ACCURACY_CORNERS := tt ss_cold ff_hot ss_cold_high
+ACCURACY_DECKS := build/front_end_reference.sp build/comparator_decision_converter.sp
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+build/front_end_reference.sp: scripts/gen_front_end.py measure/front_end.py | venv
+	$(VPY) scripts/gen_front_end.py --reference $@
+
+build/comparator_decision_converter.sp: scripts/gen_comparator_decision.py benches/comparator_decision.sp \
+  benches/converter.py | venv
+	$(VPY) scripts/gen_comparator_decision.py $@
+
+# $(1) is the --out folder, $(2) the corners
+ACCURACY_SIM = PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 2 $(ACCURACY) $(ACCURACY_BENCHES) \
+  --corner $(subst $(space),$(comma),$(2)) --out $(1) > $(1).log 2>&1
+ACCURACY_SUMMARY = $(VPY) -m measure.solver_accuracy $(1)/spec $(2) build/sim_accuracy_$(2).txt \
+  --commit $$(git describe --always --dirty) --sim-status $$sim --sim-log $(1).log
+
+sim-accuracy: build venv $(ACCURACY_DECKS)
+	@mkdir -p build/sim_accuracy; sim=0; \
+	$(call ACCURACY_SIM,build/sim_accuracy/$(CORNER),$(CORNER)) || sim=$$?; \
+	$(call ACCURACY_SUMMARY,build/sim_accuracy/$(CORNER),$(CORNER))
+
+sim-accuracy-all: build venv $(ACCURACY_DECKS)
+	@mkdir -p build/sim_accuracy; sim=0; \
+	$(call ACCURACY_SIM,build/sim_accuracy/all,$(ACCURACY_CORNERS)) || sim=$$?; \
+	status=0; for corner in $(ACCURACY_CORNERS); do \
+	  $(call ACCURACY_SUMMARY,build/sim_accuracy/all,$$corner) || status=1; echo; \
+	done; exit $$status
 
 # TESTS AND SIGN-OFF
 test: build venv
