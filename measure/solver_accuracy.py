@@ -1,5 +1,3 @@
-"""Runs with the benches' cheaper solver settings against the same runs at the reference settings."""
-
 import argparse
 import re
 import sys

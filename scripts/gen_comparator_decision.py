@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write comparator_decision.sp with the whole-converter deck's solver settings in place of its own."""
 
 import argparse
 import re

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Codes of the common-mode levels with the converter's solver settings and with the reference ones."""
 
 import os
 import sys

@@ -129,6 +129,7 @@ the logic's own benches and of d_cosim.
 | `make levels CORNER=ss_cold` | the 16-level run at one corner, with the model's codes beside the transistors' |
 | `make levels-mean CORNER=tt` | 12 conversions a level, mean codes of the transistors and the model in build/ (about 35 CPU minutes, not in CI) |
 | `make model-check` | the same at tt and ff_hot side by side, and the largest difference of the mean codes |
+| `make sim-accuracy CORNER=tt` | front_end, a short converter run and comparator_decision with the benches' solver settings and with the reference settings, compared in build/sim_accuracy_CORNER.txt, which ends PASS or FAIL (`make sim-accuracy-all` runs tt, ss_cold, ff_hot and ss_cold_high, two runs at a time, about 25 CPU minutes a corner, not in CI) |
 | `make spectra CORNER=tt` | dither-on and dither-off spectra at -1 and -40 dBFS, a code-density run and the front-end curve, as PNGs in doc/ |
 | `make cross-spectra CORNER=tt` | the two channels' cross-spectrum against their auto-spectra over 1 to 64 records, as a PNG in doc/ |
 | `make model` | the Verilator build of the model |
