@@ -133,6 +133,11 @@ def converter_lines(runs):
               for (fraction, a), (_, b) in zip(solver, reference)]
     lines.append(f"converter: {len(differences)} of {sum(len(codes) for _, codes in solver)} codes differ: "
                  + ("pass" if not differences else "FAIL"))
+    log = folder / "command.log"
+    if log.exists():
+        times = re.findall(r"(?m)^ngspice took ([0-9.]+) CPU minutes$", log.read_text(errors="replace"))
+        if len(times) == 2:
+            lines.append(f"converter: ngspice took {times[0]} (solver) and {times[1]} (reference) CPU minutes")
     return lines, not differences
 
 
