@@ -948,3 +948,74 @@ applies with `git apply --check`, and the patched copy's `make layout` and `sign
 signoff/bootstrap_switch.toml bootstrap_switch` give an LVS match, with zero DRC errors (`signoff run
 ... --only drc`). Its SFDR figures are still those of the runs with the switch as a schematic, since
 the models configuration does not yet simulate the drawn switch.
+
+## Solver settings against the reference
+
+`make sim-accuracy CORNER=C` holds the cheaper settings of the long benches against the reference
+settings on the netlists of the models configuration (extracted CDAC, the other blocks as
+schematics). Its configuration is benches/accuracy/sim_accuracy.toml, which includes
+signoff/common/blocks.toml and adds the four corners and three benches. It stays outside signoff/, so
+`make signoff` and CI never run it. measure/solver_accuracy.py compares the runs and writes
+build/sim_accuracy_C.txt, whose last line is PASS or FAIL. `make sim-accuracy-all` runs tt, ss_cold,
+ff_hot and ss_cold_high in one signoff sim, two runs at a time.
+
+| comparison | bench run | reference run | held to |
+|---|---|---|---|
+| front_end | benches/front_end.sp (clock held, every code at bit 8's edge, reltol 1e-4 with KLU, 20 ns longest step) | `scripts/gen_front_end.py --reference` (16 MHz clock, one bit a cycle, reltol 1e-4, the old time grid) | every level's sampled value within 0.02 LSB |
+| converter | the four levels of levels_cm, two codes each, through convert_levels with SOLVER (reltol 2e-3, KLU) | the same with REFERENCE (reltol 1e-4) | identical codes |
+| comparator_decision | benches/comparator_decision.sp as it is | scripts/gen_comparator_decision.py: SOLVER's options, trtol 1 and `tran 5n 2u` with no longest step | errors = 0 in both |
+
+The comparator row has no reference run of its own. It asks whether the decisions that the converter
+makes at its own settings are still resolved and right.
+
+### Results at tt and ss_cold
+
+Both runs are `make sim-accuracy CORNER=tt` and `make sim-accuracy CORNER=ss_cold` at commit 794884d,
+one after the other. Each took about 9 minutes of wall time and 17 to 18 CPU minutes.
+
+| figure | tt | ss_cold |
+|---|---|---|
+| front_end, largest difference of the sampled value | −0.0038 LSB at level 0 (−480 LSB) | +0.0059 LSB at level 1 (−450 LSB) |
+| front_end.sfdr_dbc, bench / reference | 76.57 / 76.72 | 78.00 / 78.38 |
+| converter codes at −15/16, −1/16, +1/16, +15/16 (SOLVER and REFERENCE alike) | 13 13, 478 478, 544 544, 1009 1009 | 16 16, 478 478, 544 544, 1006 1006 |
+| converter, ngspice CPU minutes, SOLVER / REFERENCE | 2.1 / 5.0 | 1.9 / 5.0 |
+| comparator_decision errors, own settings (t_decide_ns) | 0 (0.48) | 0 (0.64) |
+| comparator_decision errors, converter's settings (t_decide_ns) | 2 (31.06) | 12 (30.90) |
+| verdict | FAIL | FAIL |
+
+The front_end bench passes at both corners with a margin of three or more, and the converter's codes
+are identical. The comparator fails with the converter's settings at both corners.
+
+### Failure: decisions with the converter's settings
+
+At tt one decision is wrong, the eleventh, at +0.5 LSB. It is the first of the second frame, after
+400 ns of −full scale with the clock stopped, and it counts twice, since the output never reaches
+its side within the 31 ns window. At ss_cold the output mostly stays where it was, and 12 of the 20
+checks fail, full-scale decisions among them. The input difference at the evaluation edge is the
+same +1.465 mV under both settings at tt (a wrdata of v(inp) − v(inn)), so the input's settling is
+not the cause, and the error lies in the comparator's own transient at the loose tolerance.
+
+Scratch runs found the setting that makes the difference. Each is signoff's own deck of the make run
+above (build/sim_accuracy/CORNER/spec/comparator_decision_converter/CORNER/run.sp) with its options
+or tran line changed and the decisions echoed, run in ngspice alone. They are not in the project.
+
+| options | tran | errors at tt | errors at ss_cold |
+|---|---|---|---|
+| reltol=2e-3 klu trtol=1 (the converter's) | 5n 2u | 2 | 12 |
+| reltol=2e-3 trtol=1 (no KLU) | 5n 2u | 2 | 12 |
+| reltol=2e-3 klu (trtol left at 7) | 5n 2u | 9 | not run |
+| reltol=2e-3 klu trtol=1 | 5n 2u 0 1n | 2 | not run |
+| reltol=2e-3 klu trtol=1 | 5n 2u 0 0.2n | 0 | 0 |
+| reltol=2e-3 klu trtol=1 | 0.01n 2u 0 0.02n | 0 | 0 |
+| reltol=1e-3 klu trtol=1 | 5n 2u | 0 | 0 |
+| reltol=5e-4 klu trtol=1 | 5n 2u | 0 | 0 |
+| reltol=1e-4 klu trtol=1 | 5n 2u | 0 | 0 |
+| reltol=1e-4 | 5n 2u | 0 | 0 |
+
+KLU makes no difference. reltol 2e-3 is the setting that fails, and reltol 1e-3 or a longest step of
+0.2 ns brings every decision back at both corners. The bench's settings are left as they are.
+
+A scratch run of the short converter deck at tt with reltol 1e-3 in place of 2e-3 (the deck that the
+make run above wrote, build/sim_accuracy/tt/spec/converter_settings/tt/solver_converter.sp, run in
+ngspice alone) took 2.9 CPU minutes against 2.1 and gave the same eight codes. The machine was shared
+with other runs, so these times are rough.
