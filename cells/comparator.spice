@@ -22,6 +22,9 @@ xmn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 
 * LOADS
 * Four 25 um segments each, interleaved with the other load's in the layout.
+* There is no bandwidth capacitor. The drawn outputs' wiring (about 11 fF a side) limits the noise
+* bandwidth, and a 2 x 2 um MIM between them kept the outputs on the side of a full-scale input past
+* the next clock edge at ff, res and cap high.
 xrlp1 vdd load_p1 vss sky130_fd_pr__res_high_po w=0.69 l=25 $ about 48 kohm in all, gain near 8
 xrlp2 load_p1 load_p2 vss sky130_fd_pr__res_high_po w=0.69 l=25
 xrlp3 load_p2 load_p3 vss sky130_fd_pr__res_high_po w=0.69 l=25
@@ -30,15 +33,6 @@ xrln1 vdd load_n1 vss sky130_fd_pr__res_high_po w=0.69 l=25
 xrln2 load_n1 load_n2 vss sky130_fd_pr__res_high_po w=0.69 l=25
 xrln3 load_n2 load_n3 vss sky130_fd_pr__res_high_po w=0.69 l=25
 xrln4 load_n3 outn vss sky130_fd_pr__res_high_po w=0.69 l=25
-
-* BANDWIDTH LIMIT
-* One capacitor only. A full-scale input leaves the outputs up to 1.1 V apart, and they get about
-* 11 ns from the end of the next input step to the clock edge. Two crossed capacitors put the pole at
-* 54 MHz at ff, res high, cap high and 85 C, where the outputs were still 22 mV off and the half-LSB
-* decisions after a full-scale one came out wrong. The layout balances the bottom plate parasitic,
-* which sits on outn only, with a mirrored dummy whose plates both go to outp. Figures are from
-* schematic runs of comparator_decision and comparator_noise.
-xcbw outp outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 19 fF a side, settles to 2 mV, noise below 0.32 mV
 .ends comparator_preamp
 
 .subckt comparator_regen drainp drainn clk set_b reset_b vdd vss

@@ -6,12 +6,6 @@ source layout/comparator_latch_input.tcl
 load comparator
 select top cell
 edit
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mim_seed w 2 l 2
-set mim [lindex [cellname list children comparator] 0]
-select cell mim_seed
-delete
-select clear
 
 set mirror_map {
     inp inn inn inp pre_p pre_n pre_n pre_p drain_p drain_n drain_n drain_p
@@ -129,29 +123,9 @@ set above row2_gate
 pair quad_upper nfet_01v8_lvt 4 0.5 [slot 0 1.93] $y2 pre_p inn tail
 pair quad_upper_dummy nfet_01v8_lvt 4 0.5 [slot 1 1.93] $y2 vss vss vss
 
-# BANDWIDTH CAPACITOR
-# xcbw has its top plate on pre_p and its bottom plate on pre_n. Its mirror image is a dummy with both
-# plates on pre_p, so that each output carries one bottom plate's parasitic to the substrate.
-set cy [expr {$top + 2.5}]
-set cap_x 7.0
-set wire_y [expr {$cy + 1.8}]
-getcell $mim child 0 0 parent [um -$cap_x] [um $cy]
-getcell $mim h child 0 0 parent [um $cap_x] [um $cy]
-rect metal3 [expr {-$cap_x + 1.9}] [expr {$cy - 0.3}] [expr {-2.925 + 0.2}] [expr {$cy + 0.3}]
-rect metal3 [expr {$cap_x - 1.9}] [expr {$cy - 0.3}] [expr {2.925 - 0.2}] [expr {$cy + 0.3}]
-rect metal4 [expr {-$cap_x - 0.93}] [expr {$cy + 0.7}] [expr {-$cap_x - 0.53}] [expr {$wire_y + 0.2}]
-rect metal4 [expr {$cap_x + 0.53}] [expr {$cy + 0.7}] [expr {$cap_x + 0.93}] [expr {$wire_y + 0.2}]
-rect metal4 [expr {-$cap_x - 0.93}] [expr {$wire_y - 0.2}] [expr {$cap_x + 0.93}] [expr {$wire_y + 0.2}]
-square via3 2.925 $wire_y 0.4
-
-# The same m4 line below the capacitors on pre_n balances the top-plate line of pre_p
-set balance_y [expr {$cy - 1.8}]
-rect metal4 [expr {-$cap_x - 0.93}] [expr {$balance_y - 0.2}] [expr {$cap_x + 0.93}] [expr {$balance_y + 0.2}]
-square via3 -2.925 $balance_y 0.4
-
 # LATCH INPUT PAIR
 # Its tracks continue in the comparator's channels at the same heights.
-set y5 [expr {$wire_y + 4.0}]
+set y5 [expr {$top + $pitch - $latch_sd_base}]
 getcell comparator_latch_input child 0 0 parent 0um [um $y5]
 channel row5_sd [expr {$y5 + $latch_sd_base}] {drain_p|drain_n tail_latch vss}
 set top [channel row5_gate [expr {$y5 + $latch_gate_base}] {pre_p clk_cmp pre_n}]
@@ -162,7 +136,9 @@ foreach {key chan net} {latch_sd,drainp row5_sd drain_p latch_sd,drainn row5_sd 
 }
 
 # REGENERATION AND HOLD, NFETS
-set top [next_channel row6_sd $top {vss set_b|reset_b drain_p|drain_n set|reset out_b|out}]
+# One empty track below this row keeps its vss track away from pre_n, the top track of the latch
+# input's gates, so that both outputs carry the same load.
+set top [next_channel row6_sd [expr {$top + $pitch}] {vss set_b|reset_b drain_p|drain_n set|reset out_b|out}]
 set y6 [expr {$top + $margin}]
 set top [channel row6_gate [expr {$y6 + 1.76 + $margin}] {shield out_b set_b set|reset reset_b out}]
 set below row6_sd
