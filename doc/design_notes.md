@@ -854,14 +854,14 @@ about its vertical axis, with every p-side net on the left.
 | mirror row | xmref, xmtail1, xmtail2 as six 4 µm units and two dummies | D T R T, T R T D, interdigitated and centred |
 | loads and bias string | xrlp, xrln as four 25 µm segments each in one guard ring; the four 27 µm bars of the bias string beside them | D A B A B, A B A B D, each half the mirror image of the other, a dummy at each end |
 | input quad | xmp, xmn as two 4 µm units each in two rows, a dummy at every row end | A B over B A, common centroid |
-| bandwidth capacitor | xcbw on the left, a dummy with both plates on pre_p on the right | each output carries one bottom plate |
 | latch input cell | comparator_latch_input, its tail as two 0.5 µm halves | mirrored about the axis |
 | regeneration and hold | nfet row, then pfet row, of comparator_regen and comparator_hold | mirrored about the axis, set_b side on the left |
 
 The dummies have every terminal on vss (the loads' dummies on vdd), so LVS drops them. pre_p and
 pre_n leave the loads from the tops of their last segments and run on two m3 trunks up through the
-quad and the capacitor row to the latch input gates. An m4 line joins the capacitors' top plates to
-pre_p, and an equal m4 line below them on pre_n keeps the two outputs alike.
+quad to the latch input gates. There is no bandwidth capacitor (see Failures). pre_n is the top
+track of the latch input's gate channel, so one empty track below the regeneration row keeps that
+row's vss track away from it, and the two outputs carry the same load.
 
 | label | kind |
 |---|---|
@@ -1053,6 +1053,94 @@ with the other side's gate, so each input device has one unit on either input. L
   pass on the extracted comparator (`signoff sim signoff/frisar.toml comparator_decision --corner
   ss_cold,ff_hot --at vcm_in=0.8,1.0`: 0 errors, 2.16 and 1.06 ns), and so do the crossings
   ss_cold_high, ff_hot_low and ss_passives_low at vcm_in 0.8 (0 errors, 1.68, 1.24 and 1.86 ns).
-  The miss stands in signoff/pending. The preamplifier's recovery at this crossing has too little
-  margin for any wiring on its outputs, so the fix is in the circuit, whose noise and gain must then
-  be run again.
+  The preamplifier's recovery at this crossing had too little margin for any wiring on its outputs,
+  so the fix is in the circuit (next section).
+
+### Bandwidth capacitor removed
+
+The drawn outputs' wiring now does the job that xcbw did on the schematic, so we removed xcbw from
+cells/comparator.spice and, in layout/comparator.tcl, the capacitor row with its dummy and the two m4
+lines that balanced them. The latch input cell moved down onto the quad, which shortens the pre_p and
+pre_n trunks by 6.35 µm. The extracted netlist (`signoff extract signoff/comparator.toml
+comparator_latch_input comparator`, 2.0 s wall clock) gives these loads in fF.
+
+| net | before, commit 1b17e84 | first cut | now, commit c6e97f7 |
+|---|---|---|---|
+| pre_p, all wiring | 15.41 | 11.47 | 11.45 |
+| pre_n, all wiring | 15.78 | 12.07 | 11.73 |
+| pre_p to vss | 7.20 | 4.93 | 4.92 |
+| pre_n to vss | 7.58 | 5.57 | 5.23 |
+| pre_p to pre_n | 2.23 | 0.62 | 0.62 |
+
+In the first cut pre_n, the top track of the latch input's gate channel, ran beside the regeneration
+row's vss track. One empty track between them brought the two outputs within 0.28 fF of each other
+and moved the systematic offset from +0.088, +0.073 and +0.117 mV to −0.049 mV at each corner (tt,
+ss_cold, ff_hot, `signoff sim signoff/comparator.toml comparator_offset`). Moving the drain tracks of
+the upper quad row instead changed nothing.
+
+A hand run of signoff's ff_passives_high deck at vcm_in 0.8, with pre_p and pre_n saved, read the
+output difference 0.5 ns before each clock edge. For the half-LSB decision after a full-scale one of
+the other sign it was +13.4 mV with the capacitor (the wrong side) and −11.6 mV without it, where the
+same input after a half-LSB one gives −12.2 mV. The recovery thus leaves 0.6 mV at the output, about
+0.08 mV referred to the input.
+
+Figures on the extracted comparator follow. The before column is the drawing with xcbw, from the runs
+recorded above and from hand runs, and the now column is commit c6e97f7.
+
+| figure | before | now | run |
+|---|---|---|---|
+| comparator_decision.errors, ff_passives_high | 8 (vcm_in 0.8) | 0 | `signoff sim signoff/crossings.toml comparator_decision --corner ff_passives_high` |
+| comparator_decision.t_decide_ns, ff_passives_high | 31 (vcm_in 0.8) | 1.04 | same |
+| comparator_decision.errors, tt, ss_cold, ff_hot | 0 | 0 | `signoff sim signoff/frisar.toml comparator_decision --corner tt,ss_cold,ff_hot` |
+| comparator_decision.t_decide_ns, tt, ss_cold, ff_hot | 1.40 at tt | 1.34, 1.84, 1.04 | same |
+| comparator_decision.errors, ss_cold_high, ff_hot_low, ss_passives_low | 0 (vcm_in 0.8) | 0 | `signoff sim signoff/crossings.toml comparator_decision --corner ss_cold_high,ff_hot_low,ss_passives_low` |
+| comparator_decision.t_decide_ns, same crossings | 1.68, 1.24, 1.86 | 1.48, 1.22, 1.84 | same |
+| comparator_noise.vn_rms_mv, tt | 0.190 | 0.262 | `signoff sim signoff/frisar.toml comparator_noise --corner tt,ss_cold,ff_hot` |
+| comparator_noise.vn_rms_mv, worst locked corner (ff_hot, vcm_in 0.8) | 0.230 | 0.309 | same |
+| comparator_noise.vn_rms_mv, worst crossing (ff_hot_low, vcm_in 0.8) | 0.244 | 0.327 | `signoff sim signoff/crossings.toml comparator_noise --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high` |
+| comparator_noise.vn_rms_mv, ff_passives_high, vcm_in 0.8 | 0.202 | 0.289 | same |
+| comparator_noise.gain, tt | 8.33 | 8.33 | `signoff sim signoff/frisar.toml comparator_noise --corner tt` |
+| comparator_offset_systematic, tt, ss_cold, ff_hot | +0.015, 0.000, +0.029 mV | −0.049 mV at each | `signoff run signoff/comparator.toml` |
+| comparator.area_um2 | 2,611 µm² (28.4 × 92.0 µm) | 2,445 µm² (28.4 × 86.1 µm) | same, report.json |
+| comparator.wiring_fF | 198.4 fF | 191.1 fF | same |
+
+Every decision run covers vcm_in 0.8, 0.9 and 1.0, and every one gave 0 errors. The noise figures of
+each run hold at vcm_in 0.8, 0.9 and 1.0, and the worst of all 21 is 0.327 mV rms against the 0.35 mV
+design target. The noise figures before the change at ff_hot and ff_hot_low come from signoff's decks
+of those runs with the extracted netlist of commit 1b17e84 in place of the new one. `signoff run
+signoff/comparator.toml` ends SIGNOFF PASS, with no DRC violation in KLayout and Magic, LVS matching
+40 devices and 6 ports, and the planted quad fault caught by LVS (75 s wall clock on two cores). The
+fault's patch now carries the script's new context and applies with `git apply --check`.
+
+Without its wiring the schematic has no bandwidth limit of its own. `signoff sim
+signoff/frisar.toml comparator_noise --schematic` now gives 0.405 mV rms at tt and 0.490 mV at
+ff_hot (vcm_in 0.8), and the ff_hot_low crossing gives 0.516 mV. These are under the
+specification's 0.6 mV and above the 0.35 mV design target, which only the drawn comparator meets.
+The schematic still makes every decision at ff_passives_high and ff_hot_low (0 errors, 0.38 and
+0.46 ns).
+
+The latch's reset edge kicks the preamplifier's outputs above vdd, and with less capacitance on
+them the kick is larger. In the ff_passives_high hand run pre_p peaked at 2.17 V without the
+capacitor against 2.10 V with it (vdd 1.89 V).
+
+### Offset under mismatch, extracted
+
+`signoff sim signoff/frisar.toml comparator_offset --corner tt --samples 30` misses the ±15 mV row on
+the extracted comparator, and it missed it before this change too. The run before the change used
+the same command with `--out` on the layout and schematic of commit 1b17e84.
+
+| netlist | sigma | mean − 3σ | mean + 3σ | single samples |
+|---|---|---|---|---|
+| extracted, commit c6e97f7 | 5.11 mV | −15.39 mV | +15.26 mV | −7.30 to +11.55 mV |
+| extracted, commit 1b17e84 (with xcbw) | 4.61 mV | −15.87 mV | +11.80 mV | −11.64 to +7.73 mV |
+| schematic with xcbw, earlier run (Comparator offset) | 3.48 mV | −11.37 mV | +9.50 mV | −9.64 to +8.81 mV |
+| schematic without xcbw, commit c6e97f7 | 4.17 mV | −13.21 mV | +11.82 mV | −8.83 to +10.26 mV |
+
+The schematic run is `signoff sim signoff/frisar.toml comparator_offset --corner tt --samples 30
+--schematic` and meets the row. Each netlist draws its devices apart, so the samples do not pair up.
+With 30 samples a sigma is known only to about ±13%, so the two extracted runs do not differ, and
+the extraction and the removed capacitor each seem to add a little. On
+the nominal extracted netlist at tt, 10% more width in one latch input device moved the threshold by
+−0.36 mV without xcbw and −0.66 mV with it, and 10% more width in one preamplifier input unit by
++3.00 and +3.03 mV (hand runs of signoff's comparator_offset deck). Removing the capacitor therefore
+does not raise the offset's sensitivity. The miss is not yet explained.
