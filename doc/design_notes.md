@@ -136,7 +136,7 @@ The array is drawn by layout/cdac.tcl, which Magic runs in batch (`make layout`,
 build/layout/cdac.gds). It places one cap_mim_m3_1 cell from Magic's generator (2 × 2 µm, one subcell
 that every instance shares) for each of the 1,024 units of cells/cdac.spice, in 32 rows and 32
 columns, with a ring of 132 dummy units whose plates both go to vss. doc/cdac_layout.png is rendered
-from the GDS by scripts/render_layout.py (`make render`).
+from the GDS by scripts/render_cdac.py (`make render`).
 
 - **Unit and pitch.** The generator's bottom plate is 3.86 × 2.4 µm, with capm to one side and a
   via3 pad to the bottom plate on the other. Unrelated m3 must stay 1.34 µm from capm (capm.11), so
@@ -796,85 +796,6 @@ logic sits on the axis between them. doc/comparator_input_layout.png is rendered
 
 connect, connect_b and reset are labelled on their tracks as well.
 
-## Sampling switch layout
-
-The switch is drawn by layout/bootstrap_switch.tcl (`make layout`, into
-build/layout/bootstrap_switch.gds), and both sides of the converter use this one cell. Every device
-comes from Magic's generator with its own guard ring, in two rows under the 24 × 24 µm boost
-capacitor. The lower row holds the control inverter, Mchg, Mbot, Min and the main switch Ms, and the
-upper row Mpdn, Mpcas, Mpup, Mtop, Mgcas and Mgoff. doc/bootstrap_switch_layout.png is rendered from
-the GDS by scripts/render_layout.py.
-
-| port | layer | where |
-|---|---|---|
-| vin | m2 | left edge, lower row |
-| vout | m2 | right edge, lower row |
-| sample | m2 | left edge, between the rows |
-| vdd | m2 | left edge, between the rows |
-| vss | m1 | outer guard ring |
-| gate (probed by the bootstrap bench) | m1 | gate bar above the lower row |
-
-- **Gate node.** The gate runs on m1 only. A bar joins the top gate contacts of Mchg, Min and Ms and
-  closes round Ms on its vin side to reach the alternate contacts of its fingers. Mtop and Mgcas stand
-  straight above Min and Ms, so their drains drop onto the bar, and a short bar in the upper row takes
-  Mpup's gate to Mtop's drain. Devices that need only one gate contact are drawn with only that one.
-- **Fingers.** Ms has four fingers of 4 µm, with vout on the two inner strips, and Mgcas and Mgoff two
-  of 4 µm each, with the gate and gdis on their middle strips. cells/bootstrap_switch.spice carries
-  the same nf, and its junction areas are those of the extracted layout.
-- **Input and output.** vin enters on m2 from the left edge and vout leaves on m2 at the right edge,
-  away from the gate bar. The bottom plate rises on m3 straight into the capacitor's m3 plate, and
-  the top plate is reached on m4 from the plate's lower edge.
-- **Thick oxide.** The four g5v0d10v5 devices lie together in the upper row, wholly inside the
-  generator's thick-oxide marker, whose pieces merge. The thin-oxide well of Mchg (at the top plate)
-  keeps the kit's 2 µm from the thick-oxide well of Mpup and Mtop.
-- **Guard ring.** A p+ tap ring round the whole cell, strapped in m1, is the vss port. The rings of
-  Mpdn and Mpcas, whose shared node pmid is pulled below ground when sample falls (design review N5),
-  are joined in li to each other and to the outer ring, as are the rings of the nMOS devices in the
-  lower row. Sources at vss join their own rings, except those of Mgoff, which reach the outer ring
-  on m2.
-
-## Comparator layout
-
-The comparator is drawn as one cell by layout/comparator.tcl, which Magic runs in batch
-(`make layout`, into build/layout/comparator.gds). It first sources layout/comparator_latch_input.tcl,
-which draws the StrongARM input pair and its tail as a cell of its own, and places that cell inside
-the comparator. Run alone, the same script labels the cell's ports and writes
-build/layout/comparator_latch_input.gds, which the noise testbench needs because it biases the pair
-alone. The copy inside the comparator carries no labels, so the flattened comparator has one name on
-each net. doc/comparator_layout.png and doc/comparator_latch_input_layout.png are rendered from the
-GDS by scripts/render_layout.py (`make render`).
-
-Every device comes from Magic's sky130 generator with its own guard ring and no gate contact at the
-bottom. Sources and drains leave downwards on m1 and gates upwards, onto m2 tracks in a channel below
-and above each row. m3 trunks join the channels, and the two halves of the cell are mirror images
-about its vertical axis, with every p-side net on the left.
-
-| region, from the bottom | devices | matching |
-|---|---|---|
-| mirror row | xmref, xmtail1, xmtail2 as six 4 µm units and two dummies | D T R T, T R T D, interdigitated and centred |
-| loads and bias string | xrlp, xrln as four 25 µm segments each in one guard ring; the four 27 µm bars of the bias string beside them | D A B A B, A B A B D, each half the mirror image of the other, a dummy at each end |
-| input quad | xmp, xmn as two 4 µm units each in two rows, a dummy at every row end | A B over B A, common centroid |
-| latch input cell | comparator_latch_input, its tail as two 0.5 µm halves | mirrored about the axis |
-| regeneration and hold | nfet row, then pfet row, of comparator_regen and comparator_hold | mirrored about the axis, set_b side on the left |
-
-The dummies have every terminal on vss (the loads' dummies on vdd), so LVS drops them. pre_p and
-pre_n leave the loads from the tops of their last segments and run on two m3 trunks up through the
-quad to the latch input gates. There is no bandwidth capacitor (see Failures). pre_n is the top
-track of the latch input's gate channel, so one empty track below the regeneration row keeps that
-row's vss track away from it, and the two outputs carry the same load.
-
-| label | kind |
-|---|---|
-| inp, inn, clk_cmp, out, vdd, vss | ports, on m2 |
-| pre_p, pre_n, drain_p, drain_n, set_b, reset_b | inner nets probed by the benches, on m2 |
-
-Two schematic changes came with the drawing. comparator_latch_input moved into
-cells/comparator_latch_input.spice with its devices unchanged, and each load is now four series
-segments of 25 µm, as drawn. The segments add three contact heads each, so the loads are about 3%
-higher. At tt the schematic's comparator_noise gave gain 8.435 and 0.245 mV rms with the segments
-against 8.193 and 0.244 mV rms with one 100 µm bar (ngspice on the deck of
-`signoff sim signoff/frisar.toml comparator_noise --corner tt --schematic`, loads edited by hand).
-
 ### Results
 
 | figure | tt | ss_cold | ff_hot | run |
@@ -943,6 +864,47 @@ and by 0.7 mV on the schematic.
   (`signoff run signoff/comparator_input.toml`) found 28 of these pads under 0.083 µm² in KLayout's
   deck and in Magic's rules. Each is now widened in m1 to 0.5 × 0.23 µm.
 
+## Sampling switch layout
+
+The switch is drawn by layout/bootstrap_switch.tcl (`make layout`, into
+build/layout/bootstrap_switch.gds), and both sides of the converter use this one cell. Every device
+comes from Magic's generator with its own guard ring, in two rows under the 24 × 24 µm boost
+capacitor. The lower row holds the control inverter, Mchg, Mbot, Min and the main switch Ms, and the
+upper row Mpdn, Mpcas, Mpup, Mtop, Mgcas and Mgoff. doc/bootstrap_switch_layout.png is rendered from
+the GDS by scripts/render_layout.py.
+
+| port | layer | where |
+|---|---|---|
+| vin | m2 | left edge, lower row |
+| vout | m2 | right edge, lower row |
+| sample | m2 | left edge, between the rows |
+| vdd | m2 | left edge, between the rows |
+| vss | m1 | outer guard ring |
+| gate (probed by the bootstrap bench) | m1 | gate bar above the lower row |
+
+- **Gate node.** The gate runs on m1 only. A bar joins the top gate contacts of Mchg, Min and Ms and
+  closes round Ms on its vin side to reach the alternate contacts of its fingers. Mtop and Mgcas stand
+  straight above Min and Ms, so their drains drop onto the bar, and a short bar in the upper row takes
+  Mpup's gate to Mtop's drain. Devices that need only one gate contact are drawn with only that one.
+- **Fingers.** Ms has four fingers of 4 µm, with vout on the two inner strips, and Mgcas and Mgoff two
+  of 4 µm each, with the gate and gdis on their middle strips. cells/bootstrap_switch.spice carries
+  the same nf, and its junction areas are those of the extracted layout.
+- **Input and output.** vin enters on m2 from the left edge and vout leaves on m2 at the right edge,
+  away from the gate bar. The bottom plate rises on m3 straight into the capacitor's m3 plate, and
+  the top plate is reached on m4 from the plate's lower edge.
+- **Thick oxide.** The four g5v0d10v5 devices lie together in the upper row, wholly inside the
+  generator's thick-oxide marker, whose pieces merge. The thin-oxide well of Mchg (at the top plate)
+  keeps the kit's 2 µm from the thick-oxide well of Mpup and Mtop.
+- **Guard ring.** A p+ tap ring round the whole cell, strapped in m1, is the vss port. The rings of
+  Mpdn and Mpcas, whose shared node pmid is pulled below ground when sample falls (design review N5),
+  are joined in li to each other and to the outer ring, as are the rings of the nMOS devices in the
+  lower row. Sources at vss join their own rings, except those of Mgoff, which reach the outer ring
+  on m2.
+
+### Results
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
 | bootstrap.vgs_ratio | 0.954 | 0.962 | 0.931 | `signoff sim signoff/bootstrap_switch.toml bootstrap --corner C --schematic`, schematic |
 | bootstrap.vgs_ratio | 0.939 | 0.948 | 0.917 | `signoff run signoff/bootstrap_switch.toml`, extracted |
 | bootstrap.ron_max_ohm | 58.7 | 58.3 | 58.3 | schematic, as above |
@@ -991,6 +953,55 @@ signoff/bootstrap_switch.toml bootstrap_switch` give an LVS match, with zero DRC
 ... --only drc`). Its SFDR figures are still those of the runs with the switch as a schematic, since
 the models configuration does not yet simulate the drawn switch.
 
+## Comparator layout
+
+The comparator is drawn as one cell by layout/comparator.tcl, which Magic runs in batch
+(`make layout`, into build/layout/comparator.gds). It first sources layout/comparator_latch_input.tcl,
+which draws the StrongARM input pair and its tail as a cell of its own, and places that cell inside
+the comparator. Run alone, the same script labels the cell's ports and writes
+build/layout/comparator_latch_input.gds, which the noise testbench needs because it biases the pair
+alone. The copy inside the comparator carries no labels, so the flattened comparator has one name on
+each net. doc/comparator_layout.png and doc/comparator_latch_input_layout.png are rendered from the
+GDS by scripts/render_layout.py (`make render`).
+
+Every device comes from Magic's sky130 generator with its own guard ring and no gate contact at the
+bottom. Sources and drains leave downwards on m1 and gates upwards, onto m2 tracks in a channel below
+and above each row. m3 trunks join the channels, and the two halves of the cell are mirror images
+about its vertical axis, with every p-side net on the left.
+
+| region, from the bottom | devices | matching |
+|---|---|---|
+| mirror row | xmref, xmtail1, xmtail2 as six 4 µm units and two dummies | D T R T, T R T D, interdigitated and centred |
+| loads and bias string | xrlp, xrln as four 25 µm segments each in one guard ring; the four 27 µm bars of the bias string beside them | D A B A B, A B A B D, each half the mirror image of the other, a dummy at each end |
+| input quad | xmp, xmn as two 4 µm units each in two rows, a dummy at every row end | A B over B A, common centroid |
+| latch input cell | comparator_latch_input, its tail as two 0.5 µm halves | mirrored about the axis |
+| regeneration and hold | nfet row, then pfet row, of comparator_regen and comparator_hold | mirrored about the axis, set_b side on the left |
+
+The dummies have every terminal on vss (the loads' dummies on vdd), so LVS drops them. pre_p and
+pre_n leave the loads from the tops of their last segments and run on two m3 trunks up through the
+quad to the latch input gates. There is no bandwidth capacitor (see Failures). pre_n is the top
+track of the latch input's gate channel, so one empty track below the regeneration row keeps that
+row's vss track away from it, and the two outputs carry the same load.
+
+| label | kind |
+|---|---|
+| inp, inn, clk_cmp, out, vdd, vss | ports, on m2 |
+| pre_p, pre_n, drain_p, drain_n, set_b, reset_b | inner nets probed by the benches, on m2 |
+
+Two schematic changes came with the drawing. comparator_latch_input moved into
+cells/comparator_latch_input.spice with its devices unchanged, and each load is now four series
+segments of 25 µm, as drawn. The segments add three contact heads each, so the loads are about 3%
+higher. At tt the schematic's comparator_noise gave gain 8.435 and 0.245 mV rms with the segments
+against 8.193 and 0.244 mV rms with one 100 µm bar (ngspice on the deck of
+`signoff sim signoff/frisar.toml comparator_noise --corner tt --schematic`, loads edited by hand).
+
+### Results
+
+These are the figures of the first drawing, with xcbw. The drawing as it stands is in the last
+table of "Bandwidth capacitor removed" below.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
 | comparator_offset_systematic, mV, extracted, no mismatch | +0.015 | 0.000 | +0.029 | `signoff run signoff/comparator.toml`, commit 9368715 |
 | comparator_offset_systematic, mV, schematic, no mismatch | +0.005 | 0.000 | +0.005 | `signoff sim signoff/comparator.toml comparator_offset --schematic` |
 
