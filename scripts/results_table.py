@@ -12,19 +12,23 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Where each bench's figure comes from
 SOURCES = {
-    "levels": "transistors, extracted CDAC, logic in d_cosim",
-    "levels_cm": "transistors, extracted CDAC, logic in d_cosim",
-    "model": "model, parameters from block runs (extracted CDAC)",
+    "levels": "transistors, drawn blocks extracted, logic in d_cosim",
+    "levels_cm": "transistors, drawn blocks extracted, logic in d_cosim",
+    "model": "model, parameters from block runs (drawn blocks extracted)",
     "power": "transistors and routed logic (OpenSTA)",
     "cdac_dnl": "extracted CDAC",
-    "front_end": "schematic blocks, extracted CDAC",
-    "comparator_noise": "schematic, .noise estimate",
+    "front_end": "drawn blocks extracted",
+    "comparator_noise": "extracted comparator, .noise estimate",
+    "comparator_decision": "extracted comparator",
+    "comparator_offset": "extracted comparator",
+    "comparator_input": "extracted comparator_input",
+    "bootstrap": "extracted switch",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenSTA",
 }
 # Figures that a bench prints from another part of its run than its main figure
 FIGURE_SOURCES = {
-    "power.return_lsb": "transistors, extracted CDAC, logic in d_cosim",
+    "power.return_lsb": "transistors, drawn blocks extracted, logic in d_cosim",
 }
 
 

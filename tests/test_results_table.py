@@ -14,7 +14,7 @@ def lines(values="results_values.csv", report="results_report.json"):
 
 def test_least_typical_and_greatest_of_a_corner_row():
     assert lines()[2] == ("| sfdr | ≥ 68 | 71.5 | 78.3 | 80.1 | dBc | model, parameters from block runs "
-                          "(extracted CDAC) |")
+                          "(drawn blocks extracted) |")
 
 
 def test_row_over_samples_shows_its_statistic():
@@ -23,7 +23,7 @@ def test_row_over_samples_shows_its_statistic():
 
 
 def test_source_follows_the_figure_before_the_bench():
-    assert lines()[4].endswith("| LSB | transistors, extracted CDAC, logic in d_cosim |")
+    assert lines()[4].endswith("| LSB | transistors, drawn blocks extracted, logic in d_cosim |")
     assert lines()[5].endswith("| uW | transistors and routed logic (OpenSTA) |")
 
 
