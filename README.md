@@ -22,9 +22,11 @@ SystemVerilog, co-simulated with the transistors through ngspice's d_cosim.
  dither_en, rst_n ─────────────────────────────────────────────┘ → dout[9:0], valid
 ```
 
-The CDAC is drawn (layout/cdac.tcl, a Magic script) and every bench of the models configuration
-simulates its extracted netlist. The other blocks are hand-written schematics with junction areas, and
-the wiring between blocks is estimated in cells/frisar_core.spice.
+Four blocks are drawn, each by a Magic script in layout/: the CDAC, the sampling switch, comparator_input
+and the comparator, which holds its latch input pair as a leaf of its own. Every bench of the models
+configuration simulates their extracted netlists. cdac_switches, dither_dac and clock_buffer are still
+hand-written schematics with junction areas, and the wiring between blocks is estimated in
+cells/frisar_core.spice.
 
 No block has a feedback amplifier or a self-biased bias. The preamplifier's tail is a mirror set by a
 resistor from vdd, so no stability or start-up row applies. A change that adds either adds its row.
@@ -85,7 +87,22 @@ two .noise runs, because ngspice has no periodic noise analysis.
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
 prints.
 
-## The drawn CDAC
+## Drawn blocks
+
+Each drawn block has a configuration of kind analog in signoff/ (DRC in KLayout and Magic, LVS in
+Netgen, extraction with capacitance only) with one row on the block alone, at the three locked
+corners. Each ends SIGNOFF PASS. The figures below come from those runs and from `signoff extract`
+on the same layouts. Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF.
+
+| block | area (µm²) | wiring (fF) | row on the block alone, extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| cdac | 161 × 139 µm cell | | cdac_dnl_nominal, signed mid-scale DNL (±0.05 LSB) | -0.0034 LSB | within ±0.05 | within ±0.05 |
+| bootstrap_switch | 1,191 | 112.0 | sampling_switch_drive, Vgs over vdd (≥ 0.9) | 0.939 | 0.948 | 0.917 |
+| comparator_input | 1,168 | 148.0 | comparator_input_resistance (≤ 3,000 Ω) | 962 Ω | 2,143 Ω | 719 Ω |
+| comparator | 2,445 | 191.1 | comparator_offset_systematic, no mismatch (±1 mV) | −0.049 mV | −0.049 mV | −0.049 mV |
+| comparator_latch_input | 72.6 | 9.2 | (inside the comparator; listed for the noise bench) | | | |
+
+### CDAC
 
 ![CDAC layout](doc/cdac_layout.png)
 
@@ -93,17 +110,43 @@ layout/cdac.tcl places the 1,024 units of cells/cdac.spice (2 × 2 µm cap_mim_m
 generator) in 32 rows of 32, with a ring of 132 dummy units whose plates both go to vss. Each bit's
 units are placed in common centroid about the array's centre, and the dither units sit at the centre. The
 top plates join on met4 combs above the array, and vss sheets shield them from the bottom-plate
-trunks. The cell measures 161 × 139 µm.
+trunks.
 
 | figure | value | run |
 |---|---|---|
-| DRC errors, LVS | 0, match | `signoff run signoff/cdac.toml` |
-| cdac_dnl_nominal, signed mid-scale DNL without mismatch | -0.0034 LSB at tt, within ±0.05 LSB at every corner | same, extracted |
 | MIM instances in the extracted netlist | 1,156: the 1,024 units, each on its own nets, and 132 dummies on vss | `signoff extract signoff/cdac.toml cdac` |
 | unit capacitance | 9.25 fF (the kit's model at tt) plus 0.74 fF of its own wiring | same |
 | top-plate parasitic to vss | 182 fF (top_p), 153 fF (top_n), 0.6 fF between them | same |
 | bit moves over vref, with 25 fF of comparator load a side | 0.961 at tt (0.992 on the schematic) | cdac_dnl, extracted |
-| extraction time | 2 s for `signoff extract`, 1.0 s in Magic alone | whole array |
+
+### Sampling switch
+
+![Sampling switch layout](doc/bootstrap_switch_layout.png)
+
+layout/bootstrap_switch.tcl draws one switch that both sides use, in two rows under its 24 × 24 µm boost
+capacitor, inside a p+ guard ring tied to vss. vin enters on the left edge and the top-plate side leaves
+on the right. The gate node runs on m1 only, as one bar over the lower row, and carries 2.18 fF of
+wiring to vss and 7.46 fF in all. The extraction lowers the held Vgs from 0.954 to 0.939 of vdd at tt
+(0.931 to 0.917 at ff_hot).
+
+### comparator_input
+
+![comparator_input layout](doc/comparator_input_layout.png)
+
+The two transmission gates and the two reset switches are mirror images about the comparator's axis,
+with the shared logic on the axis and vss shields between the logic and each switch column. The top
+plates see 1.564 fF to vss on either side, and the two sides differ by less than 0.0001 fF.
+
+### Comparator
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator is one cell, with comparator_latch_input placed inside it as a subcell. The
+preamplifier's input pair is a common-centroid quad with dummies, the mirror units are interdigitated,
+the load resistors are interleaved with a dummy at each end, and the StrongARM pairs and the hold latch
+are mirrored about one axis. The drawn outputs' wiring (about 11.5 fF a side) limits the preamplifier's
+noise bandwidth, so the schematic's bandwidth capacitor is gone. pre_p, pre_n, drain_p, drain_n, set_b
+and reset_b are labelled for the benches that probe them.
 
 ## Set-up and tests
 

@@ -10,7 +10,8 @@ instead of harmonics.
 The IP is the analog core frisar_core (cells/frisar_core.spice) and the logic frisar_logic
 (rtl/frisar_logic.sv). The input is sampled on the top plates of a binary-weighted cap_mim_m3_1 array
 by two bootstrapped switches, the bottom plates use Vcm-based switching, and a resistively loaded
-preamplifier drives a StrongARM latch. The CDAC is drawn and extracted; the other blocks are
+preamplifier drives a StrongARM latch. The CDAC, the sampling switches, comparator_input and the
+comparator are drawn and simulated extracted. cdac_switches, dither_dac and clock_buffer are
 schematics.
 
 ## Pins
@@ -120,6 +121,10 @@ With dither off, the −40 dBFS tone leaves a comb of quantization harmonics, th
 dBFS. With dither on they fall into the floor, and the largest bin is −88.6 dBFS. At −1 dBFS the
 third harmonic of the front end's bow is the largest spur either way.
 
+The dither is meant for averaged spectra over thousands of conversions, which see the whole
+distribution of its 16 levels. A user who averages a few tens of conversions of a DC input does not
+get steps of 1/16 LSB, because 16 consecutive LFSR codes hold only 6 to 12 of the 16 values.
+
 ## Second channel
 
 ![Cross-spectrum of two channels](cross_spectra_tt.png)
@@ -185,13 +190,24 @@ The logic's 74 flip-flops take about 43 fJ each a clock.
 
 ## Layout
 
-![CDAC layout](cdac_layout.png)
+Four blocks are drawn in Magic, each by one script in layout/, and each has no DRC error and matches
+its schematic in its own configuration (`signoff run signoff/CELL.toml`). The README gives each
+block's area, wiring and row on the block alone.
 
-The CDAC is drawn in Magic (layout/cdac.tcl): 32 rows of 32 units of 2 × 2 µm cap_mim_m3_1 in common
-centroid, with a dummy ring, 161 × 139 µm. It has no DRC error and matches its schematic
-(`signoff run signoff/cdac.toml`). The other blocks are schematics, and the logic is routed by the
-stock OpenROAD flow (`make flow`, sky130hd at 16 MHz): 0 route violations, worst setup slack 1.354 ns (slow) and worst
-hold slack 0.176 ns (fast), both with a 5% derate, 74 flip-flops in 3,709 µm² of cells.
+| CDAC | sampling switch | comparator_input | comparator |
+|---|---|---|---|
+| ![CDAC](cdac_layout.png) | ![switch](bootstrap_switch_layout.png) | ![comparator_input](comparator_input_layout.png) | ![comparator](comparator_layout.png) |
+
+- The CDAC holds 32 rows of 32 units of 2 × 2 µm cap_mim_m3_1 in common centroid, with a dummy ring,
+  in 161 × 139 µm.
+- The sampling switch sits in a p+ guard ring tied to vss, with its gate node on m1 only (2.18 fF of
+  wiring to vss).
+- comparator_input's two halves are mirror images about the comparator's axis.
+- The comparator's input quad is in common centroid, and its two halves are mirror images.
+
+The other blocks are schematics, and the logic is routed by the stock OpenROAD flow (`make flow`,
+sky130hd at 16 MHz): 0 route violations, worst setup slack 1.354 ns (slow) and worst hold slack
+0.176 ns (fast), both with a 5% derate, 74 flip-flops in 3,709 µm² of cells.
 
 ## Not met
 
