@@ -34,46 +34,49 @@ resistor from vdd, so no stability or start-up row applies. A change that adds e
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, the main curves and the power
-breakdown. Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on
-signoff/frisar.toml, signoff/cdac.toml and signoff/crossings.toml): the clean-clone `.ci/run` of commit 343a8e2 on 2026-12-23 (verdict SIGNOFF PASS on all three configurations). The CDAC is its extracted layout in
-every bench, and every other analog block is its schematic. The locked corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst
-corner is given.
+breakdown. Every figure below comes from the clean-clone `.ci/run` of commit 9ee4930 on 2026-12-23,
+which ran `signoff run` on every configuration in signoff/. bootstrap_switch, cdac, comparator,
+comparator_input and crossings ended SIGNOFF PASS. frisar ended SIGNOFF OPEN, because the comparator's
+offset under mismatch misses its row on the extracted comparator (below, and in signoff/pending).
+The drawn blocks are their extracted layouts in every bench, and cdac_switches, dither_dac and
+clock_buffer are schematics. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res
+and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst corner is given.
 
 | row | limit | least | at tt | greatest | unit | source |
 |---|---|---|---|---|---|---|
-| levels_typical | ≤ 2 | 1.4 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| levels | ≤ 2 | 0.867 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| model_agreement | ≤ 1 | 0 | 0 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| comparator_noise | ≤ 0.6 | 0.193 | 0.2444 | 0.3057 | mV rms | schematic, .noise estimate |
+| levels_typical | ≤ 2 | 0.933 | 0.933 | 0.933 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| levels | ≤ 2 | 0.6 | 0.933 | 1 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| model_agreement | ≤ 1 | 1 | 1 | 1 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| comparator_noise | ≤ 0.6 | 0.2205 | 0.2625 | 0.3074 | mV rms | extracted comparator, .noise estimate |
 | cdac_dnl_mid | ≤ 0.3 | 0.0286 | sigma 0.0286 | 0.0286 | LSB | extracted CDAC, 30 samples |
-| sfdr | ≥ 68 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur | ≤ -80 | -88.68 | -88.6 | -88.27 | dBFS | model, parameters from block runs (extracted CDAC) |
-| sndr | ≥ 55 | 57.95 | 58.03 | 58.14 | dB | model, parameters from block runs (extracted CDAC) |
-| sfdr_mismatch | ≥ 68 | 72.76 |  | 80.2 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
-| small_tone_spur_mismatch | ≤ -80 | -88.93 |  | -85.34 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
-| sfdr_stretch (stretch) | ≥ 75 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur_stretch (stretch) | ≤ -90 | -95.95 | -95.83 | -95.65 | dBFS | model, parameters from block runs (extracted CDAC) |
-| power | ≤ 400 | 188.1 | 188.1 | 188.1 | uW | transistors and routed logic (OpenSTA) |
+| sfdr | ≥ 68 | 75.94 | 78.03 | 79.85 | dBc | model, parameters from block runs (drawn blocks extracted) |
+| small_tone_spur | ≤ -80 | -88.75 | -88.75 | -87.85 | dBFS | model, parameters from block runs (drawn blocks extracted) |
+| sndr | ≥ 55 | 57.97 | 58.03 | 58.03 | dB | model, parameters from block runs (drawn blocks extracted) |
+| sfdr_mismatch | ≥ 68 | 74 |  | 83.99 | dBc | model, parameters from block runs (drawn blocks extracted), 10 samples |
+| small_tone_spur_mismatch | ≤ -80 | -89.06 |  | -82.72 | dBFS | model, parameters from block runs (drawn blocks extracted), 10 samples |
+| sfdr_stretch (stretch) | ≥ 75 | 75.94 | 78.03 | 79.85 | dBc | model, parameters from block runs (drawn blocks extracted) |
+| small_tone_spur_stretch (stretch) | ≤ -90 | -95.92 | -95.89 | -95.86 | dBFS | model, parameters from block runs (drawn blocks extracted) |
+| power | ≤ 400 | 189.8 | 189.8 | 189.8 | uW | transistors and routed logic (OpenSTA) |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed logic, OpenSTA |
 | flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
 | flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
-| levels_common_mode | ≤ 2 | 0 |  | 0.8 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.61 | 8.61 | dB | model, parameters from block runs (extracted CDAC) |
-| front_end_sfdr | ≥ 74 | 76.79 | 78.12 | 80.95 | dBc | schematic blocks, extracted CDAC |
-| comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | schematic |
-| comparator_noise_common_mode | ≤ 0.6 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
-| comparator_noise_target | ≤ 0.35 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
-| comparator_errors | ≤ 0 | 0 |  | 0 |  | schematic |
-| comparator_decision_time | ≤ 10 | 0.36 |  | 0.64 | ns | schematic |
-| comparator_offset | ≥ -15 and ≤ 15 | -11.37 | 3sigma -11.37 | 9.496 | mV | schematic, 30 samples |
-| dither_settling | ≤ 1 | 0.6013 | 0.6501 | 0.707 | mV | schematic |
-| dither_return | ≤ 0.1 | 4.645e-08 | 3.967e-07 | 7.124e-05 | mV | schematic |
-| bottom_plate_return | ≤ 0.05 | 0.0011 | 0.0011 | 0.0136 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| sampling_switch_resistance | ≤ 100 | 56.26 | 57.63 | 62.71 | ohm | schematic |
-| sampling_switch_drive | ≥ 0.9 | 0.9291 | 0.9515 | 0.9601 |  | schematic |
+| levels_common_mode | ≤ 2 | 0.5 |  | 0.733 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.61 | 8.62 | 8.63 | dB | model, parameters from block runs (drawn blocks extracted) |
+| front_end_sfdr | ≥ 74 | 76.66 | 78.58 | 80.55 | dBc | model, parameters from block runs (drawn blocks extracted) |
+| front_end_sfdr_mismatch | ≥ 74 | 74.06 |  | 82.3 | dBc | model, parameters from block runs (drawn blocks extracted), 10 samples |
+| comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | extracted comparator_input |
+| comparator_noise_common_mode | ≤ 0.6 | 0.2167 |  | 0.3087 | mV rms | extracted comparator, .noise estimate |
+| comparator_noise_target | ≤ 0.35 | 0.2167 |  | 0.3087 | mV rms | extracted comparator, .noise estimate |
+| comparator_errors | ≤ 0 | 0 |  | 0 |  | extracted comparator |
+| comparator_decision_time | ≤ 10 | 1.04 |  | 1.84 | ns | extracted comparator |
+| comparator_offset | ≥ -15 and ≤ 15 | -15.39 | 3sigma -15.39 | 15.26 | mV | extracted comparator, 30 samples |
+| dither_settling | ≤ 1 | 0.6015 | 0.6501 | 0.7071 | mV | schematic |
+| dither_return | ≤ 0.1 | 2.43e-05 | 2.443e-05 | 0.000105 | mV | schematic |
+| bottom_plate_return | ≤ 0.05 | 0.0039 | 0.0039 | 0.0308 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| sampling_switch_resistance | ≤ 100 | 59.03 | 59.82 | 60 | ohm | extracted switch |
+| sampling_switch_drive | ≥ 0.9 | 0.9172 | 0.939 | 0.9479 |  | extracted switch |
 
 The table is the datasheet's, made by scripts/results_table.py from that run's spec/values.csv and
 report.json.
@@ -91,15 +94,15 @@ prints.
 
 Each drawn block has a configuration of kind analog in signoff/ (DRC in KLayout and Magic, LVS in
 Netgen, extraction with capacitance only) with one row on the block alone, at the three locked
-corners. Each ends SIGNOFF PASS. The figures below come from those runs and from `signoff extract`
-on the same layouts. Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF.
+corners. Each ends SIGNOFF PASS. The figures below come from those configurations in the clean-clone
+run of commit 9ee4930, and the notes under them from `signoff extract` on the same layouts. Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF.
 
 | block | area (µm²) | wiring (fF) | row on the block alone, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cdac | 161 × 139 µm cell | | cdac_dnl_nominal, signed mid-scale DNL (±0.05 LSB) | -0.0034 LSB | within ±0.05 | within ±0.05 |
+| cdac | 22,377 (161 × 139 µm) | 3,605 | cdac_dnl_nominal, signed mid-scale DNL (±0.05 LSB) | −0.0034 LSB | −0.0028 LSB | −0.0041 LSB |
 | bootstrap_switch | 1,191 | 112.0 | sampling_switch_drive, Vgs over vdd (≥ 0.9) | 0.939 | 0.948 | 0.917 |
 | comparator_input | 1,168 | 148.0 | comparator_input_resistance (≤ 3,000 Ω) | 962 Ω | 2,143 Ω | 719 Ω |
-| comparator | 2,445 | 191.1 | comparator_offset_systematic, no mismatch (±1 mV) | −0.049 mV | −0.049 mV | −0.049 mV |
+| comparator | 2,445 | 191.1 | comparator_offset_systematic, no mismatch (±1 mV) | −0.039 mV | −0.059 mV | −0.039 mV |
 | comparator_latch_input | 72.6 | 9.2 | (inside the comparator; listed for the noise bench) | | | |
 
 ### CDAC
@@ -174,6 +177,7 @@ the logic's own benches and of d_cosim.
 | `make model-check` | the same at tt and ff_hot side by side, and the largest difference of the mean codes |
 | `make sim-accuracy CORNER=tt` | front_end, a short converter run and comparator_decision with the benches' solver settings and with the reference settings, compared in build/sim_accuracy_CORNER.txt, which ends PASS or FAIL (`make sim-accuracy-all` runs tt, ss_cold, ff_hot and ss_cold_high, two runs at a time, about 25 CPU minutes a corner, not in CI) |
 | `make spectra CORNER=tt` | dither-on and dither-off spectra at -1 and -40 dBFS, a code-density run and the front-end curve, as PNGs in doc/ |
+| `make full-scale` | the input at which the first code clips at each locked corner, from the model's front-end curve, and the model's SFDR 0.2 dB below it, in build/full_scale.txt (not in CI) |
 | `make cross-spectra CORNER=tt` | the two channels' cross-spectrum against their auto-spectra over 1 to 64 records, as a PNG in doc/ |
 | `make model` | the Verilator build of the model |
 | `make flow` | frisar_logic through the stock OpenROAD flow, then OpenSTA at the slow and fast corners |
@@ -183,28 +187,30 @@ the logic's own benches and of d_cosim.
 The PNGs in doc/ are made by these targets and committed. Each names its run in its title.
 
 `signoff` is the project's sign-off tool and a requirement of the project. Its last line is its
-verdict, and only SIGNOFF PASS is signed off. All three configurations end SIGNOFF PASS. The rows
-in signoff/pending are the project's own aims, whose keys signoff does not judge, so they do not
-open its verdict; CI prints them.
+verdict, and only SIGNOFF PASS is signed off. Every configuration but frisar ends SIGNOFF PASS, and
+frisar ends SIGNOFF OPEN on the one row in signoff/pending that signoff judges
+(frisar:spec:comparator_offset). The other rows there are the project's own aims, whose keys signoff
+does not judge; CI prints them all.
 
-The three configurations run side by side. The clean-clone `.ci/run` of commit 506d3b4 took 28 min
-40 s of wall time and 171 CPU minutes, against an aim of 30 minutes. Since then front_end runs at
-reltol 1e-4, and the run of commit 343a8e2 took 277 CPU minutes and 52 min 46 s of wall time, the
-latter while the model-check and spectra runs shared the machine at a higher priority; the aim of 30
-minutes is missed.
+The configurations run side by side, and .ci/run prints its own wall time and CPU minutes (the user
+and system time of `make check` and every child). The clean-clone `.ci/run` of commit 9ee4930 took
+30 min 8 s of wall time and 187.2 CPU minutes on 8 cores, with `make sim-accuracy-all` running beside
+it at the lowest priority. The run of commit 8814629 had taken 58 min 11 s and 336 CPU minutes. The
+budget of 130 CPU minutes and 30 minutes of wall time is missed, and stands in signoff/pending as
+ci_cpu_time.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; frisar_core.spice is the parent with the estimated wiring between blocks; cdac.spice is generated by scripts/gen_cdac.py |
-| layout/ | cdac.tcl, the Magic script that draws the CDAC |
+| layout/ | one Magic script a drawn block: cdac, bootstrap_switch, comparator_input, comparator and comparator_latch_input |
 | rtl/ | frisar_logic, the SAR sequencer and the LFSR |
 | model/ | the real-number model, its testbench and model/run.py, which runs it |
 | flow/ | the OpenROAD flow's configuration, SDC and script, and the corner timing of OpenSTA |
-| benches/ | ngspice decks, the converter, model, power and flow benches (Python around the tools), the logic benches and the d_cosim include; front_end.sp is generated by scripts/gen_front_end.py |
-| measure/ | end-point fit, plate, front-end, parameter, spectrum, linearity, flow-report and logic-power measurements, with tests in tests/ |
+| benches/ | ngspice decks, the converter, model, power and flow benches (Python around the tools), the logic benches and the d_cosim include; front_end.sp is generated by scripts/gen_front_end.py; accuracy/ holds the configuration and converter bench of `make sim-accuracy` |
+| measure/ | end-point fit, plate, front-end, parameter, spectrum, linearity, flow-report, logic-power and solver-accuracy measurements, with tests in tests/ |
 | scripts/ | generators, the plots of doc/ (plot_spectra.py) and the datasheet's results table (results_table.py) |
-| signoff/ | frisar.toml, cdac.toml, crossings.toml, the locked limits and the pending list |
+| signoff/ | frisar.toml (models), crossings.toml, one analog configuration a drawn block, the locked limits and the pending list |
 | tests/cases/ | the planted faults, the test patches and the test inputs |
 | doc/ | datasheet, design review, design notes and the plots |

@@ -59,45 +59,67 @@ valid is high in cycle 0 of the next conversion. The first conversion after rese
 ## Results
 
 The table holds every row of signoff/frisar.toml at the three locked corners, from the clean-clone
-CI run of commit 343a8e2 on 2026-12-23. A row under mismatch shows its samples' range and its judged statistic. The
-"source" column says whether a figure comes from the model, the transistors (schematic blocks with
-the extracted CDAC) or the routed logic. The table is made by scripts/results_table.py from that
-run's spec/values.csv and report.json.
+CI run of commit 9ee4930 on 2026-12-23. A row under mismatch shows its samples' range and its judged
+statistic. The "source" column says whether a figure comes from the model, the transistors (the
+drawn blocks extracted, cdac_switches, dither_dac and clock_buffer as schematics) or the routed
+logic. The table is made by scripts/results_table.py from that run's spec/values.csv and report.json.
 
 | row | limit | least | at tt | greatest | unit | source |
 |---|---|---|---|---|---|---|
-| levels_typical | ≤ 2 | 1.4 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| levels | ≤ 2 | 0.867 | 1.4 | 1.4 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| model_agreement | ≤ 1 | 0 | 0 | 1 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| comparator_noise | ≤ 0.6 | 0.193 | 0.2444 | 0.3057 | mV rms | schematic, .noise estimate |
+| levels_typical | ≤ 2 | 0.933 | 0.933 | 0.933 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| levels | ≤ 2 | 0.6 | 0.933 | 1 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| model_agreement | ≤ 1 | 1 | 1 | 1 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| comparator_noise | ≤ 0.6 | 0.2205 | 0.2625 | 0.3074 | mV rms | extracted comparator, .noise estimate |
 | cdac_dnl_mid | ≤ 0.3 | 0.0286 | sigma 0.0286 | 0.0286 | LSB | extracted CDAC, 30 samples |
-| sfdr | ≥ 68 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur | ≤ -80 | -88.68 | -88.6 | -88.27 | dBFS | model, parameters from block runs (extracted CDAC) |
-| sndr | ≥ 55 | 57.95 | 58.03 | 58.14 | dB | model, parameters from block runs (extracted CDAC) |
-| sfdr_mismatch | ≥ 68 | 72.76 |  | 80.2 | dBc | model, parameters from block runs (extracted CDAC), 10 samples |
-| small_tone_spur_mismatch | ≤ -80 | -88.93 |  | -85.34 | dBFS | model, parameters from block runs (extracted CDAC), 10 samples |
-| sfdr_stretch (stretch) | ≥ 75 | 75.59 | 76.79 | 79.46 | dBc | model, parameters from block runs (extracted CDAC) |
-| small_tone_spur_stretch (stretch) | ≤ -90 | -95.95 | -95.83 | -95.65 | dBFS | model, parameters from block runs (extracted CDAC) |
-| power | ≤ 400 | 188.1 | 188.1 | 188.1 | uW | transistors and routed logic (OpenSTA) |
+| sfdr | ≥ 68 | 75.94 | 78.03 | 79.85 | dBc | model, parameters from block runs (drawn blocks extracted) |
+| small_tone_spur | ≤ -80 | -88.75 | -88.75 | -87.85 | dBFS | model, parameters from block runs (drawn blocks extracted) |
+| sndr | ≥ 55 | 57.97 | 58.03 | 58.03 | dB | model, parameters from block runs (drawn blocks extracted) |
+| sfdr_mismatch | ≥ 68 | 74 |  | 83.99 | dBc | model, parameters from block runs (drawn blocks extracted), 10 samples |
+| small_tone_spur_mismatch | ≤ -80 | -89.06 |  | -82.72 | dBFS | model, parameters from block runs (drawn blocks extracted), 10 samples |
+| sfdr_stretch (stretch) | ≥ 75 | 75.94 | 78.03 | 79.85 | dBc | model, parameters from block runs (drawn blocks extracted) |
+| small_tone_spur_stretch (stretch) | ≤ -90 | -95.92 | -95.89 | -95.86 | dBFS | model, parameters from block runs (drawn blocks extracted) |
+| power | ≤ 400 | 189.8 | 189.8 | 189.8 | uW | transistors and routed logic (OpenSTA) |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed logic, OpenSTA |
 | flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
 | flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
-| levels_common_mode | ≤ 2 | 0 |  | 0.8 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.59 | 8.61 | 8.61 | dB | model, parameters from block runs (extracted CDAC) |
-| front_end_sfdr | ≥ 74 | 76.79 | 78.12 | 80.95 | dBc | schematic blocks, extracted CDAC |
-| comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | schematic |
-| comparator_noise_common_mode | ≤ 0.6 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
-| comparator_noise_target | ≤ 0.35 | 0.1888 |  | 0.3066 | mV rms | schematic, .noise estimate |
-| comparator_errors | ≤ 0 | 0 |  | 0 |  | schematic |
-| comparator_decision_time | ≤ 10 | 0.36 |  | 0.64 | ns | schematic |
-| comparator_offset | ≥ -15 and ≤ 15 | -11.37 | 3sigma -11.37 | 9.496 | mV | schematic, 30 samples |
-| dither_settling | ≤ 1 | 0.6013 | 0.6501 | 0.707 | mV | schematic |
-| dither_return | ≤ 0.1 | 4.645e-08 | 3.967e-07 | 7.124e-05 | mV | schematic |
-| bottom_plate_return | ≤ 0.05 | 0.0011 | 0.0011 | 0.0136 | LSB | transistors, extracted CDAC, logic in d_cosim |
-| sampling_switch_resistance | ≤ 100 | 56.26 | 57.63 | 62.71 | ohm | schematic |
-| sampling_switch_drive | ≥ 0.9 | 0.9291 | 0.9515 | 0.9601 |  | schematic |
+| levels_common_mode | ≤ 2 | 0.5 |  | 0.733 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.61 | 8.62 | 8.63 | dB | model, parameters from block runs (drawn blocks extracted) |
+| front_end_sfdr | ≥ 74 | 76.66 | 78.58 | 80.55 | dBc | model, parameters from block runs (drawn blocks extracted) |
+| front_end_sfdr_mismatch | ≥ 74 | 74.06 |  | 82.3 | dBc | model, parameters from block runs (drawn blocks extracted), 10 samples |
+| comparator_input_resistance | ≤ 3000 | 719.4 | 962.5 | 2143 | ohm | extracted comparator_input |
+| comparator_noise_common_mode | ≤ 0.6 | 0.2167 |  | 0.3087 | mV rms | extracted comparator, .noise estimate |
+| comparator_noise_target | ≤ 0.35 | 0.2167 |  | 0.3087 | mV rms | extracted comparator, .noise estimate |
+| comparator_errors | ≤ 0 | 0 |  | 0 |  | extracted comparator |
+| comparator_decision_time | ≤ 10 | 1.04 |  | 1.84 | ns | extracted comparator |
+| comparator_offset | ≥ -15 and ≤ 15 | -15.39 | 3sigma -15.39 | 15.26 | mV | extracted comparator, 30 samples |
+| dither_settling | ≤ 1 | 0.6015 | 0.6501 | 0.7071 | mV | schematic |
+| dither_return | ≤ 0.1 | 2.43e-05 | 2.443e-05 | 0.000105 | mV | schematic |
+| bottom_plate_return | ≤ 0.05 | 0.0039 | 0.0039 | 0.0308 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| sampling_switch_resistance | ≤ 100 | 59.03 | 59.82 | 60 | ohm | extracted switch |
+| sampling_switch_drive | ≥ 0.9 | 0.9172 | 0.939 | 0.9479 |  | extracted switch |
+
+One row is not met. comparator_offset (mean ± 3 sigma of 30 mismatch samples at tt) spans −15.39 to
++15.26 mV on the extracted comparator against ±15 mV, while the schematic gave −13.21 to +11.82 mV.
+It stands in signoff/pending until its cause is found. The systematic offset of the drawn comparator
+is under 0.06 mV at every corner.
+
+The same run's crossings (signoff/crossings.toml: ss_cold_high, ff_hot_low, ss_passives_low and
+ff_passives_high) gave:
+
+| row | limit | least | at tt | greatest | unit | source |
+|---|---|---|---|---|---|---|
+| levels_crossing | ≤ 2 | 0 |  | 0.5 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| front_end_sfdr | ≥ 74 | 77.66 |  | 79.16 | dBc | drawn blocks extracted |
+| comparator_input_resistance | ≤ 3000 | 719.4 |  | 2143 | ohm | extracted comparator_input |
+| comparator_noise | ≤ 0.35 | 0.2 |  | 0.3267 | mV rms | extracted comparator, .noise estimate |
+| comparator_errors | ≤ 0 | 0 |  | 0 |  | extracted comparator |
+| comparator_decision_time | ≤ 10 | 1.04 |  | 1.84 | ns | extracted comparator |
+| dither_settling | ≤ 1 | 0.6097 |  | 0.7055 | mV | schematic |
+| dither_return | ≤ 0.1 | 2.326e-05 |  | 0.0001114 | mV | schematic |
+| sampling_switch_resistance | ≤ 100 | 51.56 |  | 66.17 | ohm | extracted switch |
+| sampling_switch_drive | ≥ 0.9 | 0.9188 |  | 0.9479 |  | extracted switch |
 
 The comparator noise is an estimate from two .noise runs, because ngspice has no periodic noise
 analysis. The model's own noise takes that estimate. The model's SNDR therefore holds the comparator's
@@ -211,9 +233,13 @@ sky130hd at 16 MHz): 0 route violations, worst setup slack 1.354 ns (slow) and w
 
 ## Not met
 
-Every row of the specification is met at every corner in the CI run. Two of our own aims are not,
-and both stand in signoff/pending:
+Every row of the specification is met at every corner in the CI run of commit 9ee4930. One of our
+own rows and several of our own aims are not, and all stand in signoff/pending:
 
-- The model's mean codes miss the transistors' by 0.167 LSB at ff_hot against ±0.15 LSB (above), after three attempts.
-- The levels bench takes 10.5 CPU minutes a corner in ngspice, plus its model comparison, against an
-  aim of 6 minutes.
+- comparator_offset under mismatch on the extracted comparator, −15.39 to +15.26 mV against ±15 mV
+  (first attempt; the cause is not yet found).
+- The model's mean codes miss the transistors' by 0.167 LSB at ff_hot against ±0.15 LSB (above),
+  after three attempts. This was measured before the blocks were drawn.
+- CI time: 187.2 CPU minutes against a budget of 130, and the aims a run for the levels bench (14.4
+  CPU minutes a corner against 4.5), levels_cm (2.3 to 4.7 against 1.5) and front_end (1.02 to 1.06
+  against 1).
