@@ -1221,6 +1221,37 @@ extracted array, commit 8814629):
   corners' front_end_sfdr row reads that figure, and front_end_sfdr_mismatch holds it over the model's
   10 samples, so the three front_end runs of their own are gone. The crossings keep theirs.
 
+### The count and the clean-clone run
+
+Runs of one CI, with every drawn block extracted. The CPU minutes a run are from runs at tt alone
+unless a CI run is named. The levels and levels_cm figures are ngspice's own, as their benches print
+them, from the clean-clone run of commit 9ee4930, whose machine was loaded.
+
+| configuration | bench | runs | CPU minutes a run |
+|---|---|---|---|
+| frisar | levels (with its model comparison's block decks) | 3 | 14.4 to 14.5 |
+| frisar | levels_cm | 6 | 2.3 to 3.2 |
+| frisar | model (front_end, cdac_dnl, dither, comparator_offset, comparator_noise, the model) | 13 | 2.9 at tt |
+| frisar | comparator_offset | 30 samples | 0.5 |
+| frisar | power | 1 | about 4 |
+| frisar | cdac_dnl, comparator_noise, comparator_decision, dither, bootstrap, comparator_input | 30, 9, 9, 3, 3, 3 | 0.07, 0.05, 0.3, 0.45, under 0.1, under 0.1 |
+| frisar | faults: slow_gate_discharge (model), dither_ditn_same_code (dither), swap_up_dn (logic) | 3, 3, 1 | 2.9, 0.45, under 0.5 |
+| crossings | levels_cm | 4 | 4.4 to 4.7 |
+| crossings | front_end, comparator_decision, comparator_noise, dither, bootstrap, comparator_input | 4, 12, 12, 4, 4, 4 | 1.05, 0.3, 0.05, 0.45, small |
+| cdac, bootstrap_switch, comparator_input, comparator | their rows and faults | 3 each, comparator_offset 3 | under 0.5 |
+| build and tests | flow, model, layouts, pytest | 1 | about 5 in all |
+
+This count gives about 150 CPU minutes. The clean-clone `.ci/run` of commit 9ee4930 printed 187.2
+CPU minutes and 30 min 8 s of wall time on 8 cores, while `make sim-accuracy-all` ran beside it at
+the lowest priority, and ended green. The run of commit 8814629 had taken 336 CPU minutes and 58 min
+11 s. The budget of 130 CPU minutes is missed. Most of what is left is the converter decks (levels,
+levels_cm and power, about 80 CPU minutes at 15 CPU seconds a simulated µs on the drawn blocks), the
+model bench's 16 runs and about 50 comparator_offset runs across the benches. The levers not yet
+tried are a shorter tail after the last level (the last code is out about 700 ns before the deck ends),
+a bisection with fewer transient steps in comparator_offset, and a converter deck whose time steps
+are held short only while the latch regenerates, so that it could run at reltol 2e-3. Each needs
+`make sim-accuracy` again. ci_cpu_time and the three aims a run stand in signoff/pending.
+
 ## Solver settings against the reference
 
 `make sim-accuracy CORNER=C` holds the cheaper settings of the long benches against the reference
