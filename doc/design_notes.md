@@ -1156,6 +1156,24 @@ the nominal extracted netlist at tt, 10% more width in one latch input device mo
 +3.00 and +3.03 mV (hand runs of signoff's comparator_offset deck). Removing the capacitor therefore
 does not raise the offset's sensitivity. The miss is not yet explained.
 
+## Front end on the drawn blocks
+
+front_end's largest harmonic at −1 dBFS (front_end.sfdr_dbc, row limit 74 dBc) as each block was
+drawn, all at the bench's cheaper settings:
+
+| netlists | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| every block a schematic, the CDAC too | 80.08 | 82.62 | 77.84 | `signoff sim signoff/frisar.toml front_end --corner tt,ss_cold,ff_hot --schematic`, commit b4274ab |
+| CDAC, switch and comparator_input extracted, first level read first | 76.58 | 71.90 | 75.33 | same without `--schematic`, commit b4274ab |
+| the same, one conversion before the first level read | 77.94 | 80.05 | 76.46 | same, commit 13d8bd2 |
+| every drawn block extracted, the curve the model takes | 78.58 | 80.55 | 76.66 | model.front_end_sfdr_dbc, clean-clone CI run of commit 9ee4930 |
+
+The ss_cold figure of the second row is the first-level drift recorded under CI time. On the drawn
+blocks the third harmonic is still the largest, and the largest bow about the end-point line grew
+from 0.10 to 0.13 LSB on the schematics to 0.17 to 0.19 LSB. Under the model bench's 10 mismatch
+samples at tt the worst sample gave 74.06 dBc, which meets front_end_sfdr_mismatch by 0.06 dB; its
+sfdr_mismatch figure is 74.0 dBc against 68.
+
 ## CI time
 
 A clean clone of commit 8814629, run as CI runs it on 8 cores, took 58 min 11 s of wall time and 336
@@ -1247,7 +1265,7 @@ the lowest priority, and ended green. The run of commit 8814629 had taken 336 CP
 11 s. The budget of 130 CPU minutes is missed. Most of what is left is the converter decks (levels,
 levels_cm and power, about 80 CPU minutes at 15 CPU seconds a simulated µs on the drawn blocks), the
 model bench's 16 runs and about 50 comparator_offset runs across the benches. The levers not yet
-tried are a shorter tail after the last level (the last code is out about 700 ns before the deck ends),
+tried are a shorter tail after the last level (the last code is out most of a conversion before the deck ends),
 a bisection with fewer transient steps in comparator_offset, and a converter deck whose time steps
 are held short only while the latch regenerates, so that it could run at reltol 2e-3. Each needs
 `make sim-accuracy` again. ci_cpu_time and the three aims a run stand in signoff/pending.
