@@ -120,7 +120,7 @@ spectra: build venv
 full-scale: build venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 3 signoff/frisar.toml model_full_scale --corner tt,ss_cold,ff_hot
 	@for corner in tt ss_cold ff_hot; do \
-	  echo "$$corner: $$(grep -hE '^(full_scale_dbfs|near_full_scale_sfdr_dbc)' $(call SIM_OUT,model_full_scale,$$corner)/command.log | tr '\n' ' ')"; \
+	  echo "$$corner: $$(grep -hE '^(full_scale_dbfs|near_full_scale_tone_dbfs|near_full_scale_sfdr_dbc) =' $(call SIM_OUT,model_full_scale,$$corner)/command.log | tr '\n' ' ')"; \
 	done | tee build/full_scale.txt
 
 cross-spectra: build venv

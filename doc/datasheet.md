@@ -41,6 +41,22 @@ schematics.
 The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, −40 C, resistors and capacitors
 high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low).
 
+### Full scale
+
+The array's top plates carry parasitic capacitance, so the converter's gain is a few percent above
+that of ±vref over 1,024 codes, and the codes clip a little before ±vref. Gain error stands as built.
+`make full-scale` (model, commit 3ef5d3c, drawn blocks extracted) takes each corner's front-end curve
+and finds the input at which the first code clips, then converts 16 records of 4096 points 0.2 dB
+below it.
+
+| corner | first code clips at | SFDR 0.2 dB below it |
+|---|---|---|
+| tt | −0.344 dBFS of ±vref | 76.6 dBc |
+| ss_cold | −0.294 dBFS | 77.5 dBc |
+| ff_hot | −0.407 dBFS | 75.2 dBc |
+
+The third harmonic of the front end is the largest spur there, as at −1 dBFS.
+
 ## Conversion timing
 
 Every flip-flop takes the rising edge of clk. The comparator evaluates while clk is low and the array

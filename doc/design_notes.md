@@ -1340,3 +1340,25 @@ A scratch run of the short converter deck at tt with reltol 1e-3 in place of 2e-
 make run above wrote, build/sim_accuracy/tt/spec/converter_settings/tt/solver_converter.sp, run in
 ngspice alone) took 2.9 CPU minutes against 2.1 and gave the same eight codes. The machine was shared
 with other runs, so these times are rough.
+
+### Converter at reltol 1e-3, the four corners
+
+benches/converter.py now runs its decks at reltol 1e-3 with KLU and no bypass. `make
+sim-accuracy-all` on commit 3ef5d3c (every drawn block extracted, the comparator without its
+bandwidth capacitor) gave:
+
+| figure | tt | ss_cold | ff_hot | ss_cold_high |
+|---|---|---|---|---|
+| front_end, largest difference of the sampled value (0.02 LSB) | +0.0104 LSB at −480 LSB | +0.0135 LSB at −210 LSB | +0.0056 LSB at +240 LSB | **+0.0308 LSB at −270 LSB** |
+| front_end.sfdr_dbc, bench / reference | 78.36 / 77.93 | 80.25 / 80.46 | 76.52 / 76.76 | 78.82 / 77.35 |
+| converter codes, SOLVER against REFERENCE | 0 of 8 differ | 0 of 8 differ | 0 of 8 differ | 0 of 8 differ |
+| converter, ngspice CPU minutes, SOLVER / REFERENCE | 1.9 / 3.9 (about) | 1.8 / 3.9 | 1.8 / 4.7 | 1.7 / 4.1 |
+| comparator_decision, converter's settings, errors (t_decide_ns) | 0 (1.42) | 0 (1.89) | 0 (1.11) | 0 (1.53) |
+| verdict | PASS | PASS | PASS | **FAIL** |
+
+The converter's settings now resolve every decision at every corner, and its codes match the
+reference. front_end misses at ss_cold_high. The difference between the bench and the reference is
+an odd bow, +0.017 LSB at −480 LSB, +0.031 at −270, zero at zero input and −0.030 at +270, so the
+reference deck bends more than the bench there. Both give more than 74 dBc (77.35 for the
+reference), so the crossing's row would pass either way, but the record does not hold at
+ss_cold_high and stands in signoff/pending as sim_accuracy.
