@@ -323,14 +323,17 @@ stand in signoff/pending where they are rows.
      - low
      - The converter decks run at reltol 1e-3 without bypass, at which comparator_decision resolves
        every decision with the converter's settings. `make sim-accuracy` checks it.
-     - `make sim-accuracy`, recorded in the design notes.
+     - `make sim-accuracy-all`: every decision resolved and right at the four corners, recorded in
+       the design notes.
    * - Q3
      - The cheaper front_end was held against the reference on the schematic only, while the extracted
        blocks change its time constants.
      - medium
      - Both front_end decks come from scripts/gen_front_end.py, the reference with --reference, and
        `make sim-accuracy` compares them on the netlists as they stand, drawn blocks extracted.
-     - `make sim-accuracy`, rerun after each drawn block and recorded.
+     - `make sim-accuracy-all`, run once with every drawn block extracted and recorded in the design
+       notes. front_end holds at tt, ss_cold and ff_hot and misses by 0.011 LSB at ss_cold_high,
+       which stands in signoff/pending.
    * - Q4
      - A comparator drawn as leaves under a schematic parent would leave the nets between its stages
        as ideal wires, and the offset row would miss the drain-node imbalance.
