@@ -69,9 +69,9 @@ def clock_lines(reference):
                 f"Vclk clk_src 0 pulse(0 {{vdd}} {EDGE0_NS}n 1n 1n {CLOCK_NS / 2 - 1}n {CLOCK_NS}n)",
                 "Rclk clk_src clk 50"]
     return ["* CLOCK HELD HIGH",
-            "* The residue is read while the clock is high, with the latch in reset. Running the clock",
-            "* adds the latch's decisions, which leave no charge on the top plates but take four fifths of",
-            "* the time points, so the clock pin rests at vdd through its 50 ohm.",
+            "* The residue is read while the clock is high, with the latch in reset. The latch's decisions",
+            "* take four fifths of the time points, so the clock pin rests at vdd through its 50 ohm. They",
+            "* move the curve by under 0.015 LSB at the locked corners but by 0.03 LSB at ss_cold_high.",
             "Vclk clk_src 0 {vdd}",
             "Rclk clk_src clk 50"]
 

@@ -1362,3 +1362,10 @@ an odd bow, +0.017 LSB at −480 LSB, +0.031 at −270, zero at zero input and �
 reference deck bends more than the bench there. Both give more than 74 dBc (77.35 for the
 reference), so the crossing's row would pass either way, but the record does not hold at
 ss_cold_high and stands in signoff/pending as sim_accuracy.
+
+Two scratch runs at ss_cold_high split the miss (signoff's decks of that run with one line changed,
+ngspice alone, not in the project). The reference deck with its clock pin held at vdd lay 0.030 LSB
+from the reference and 0.021 LSB from the bench, so the latch's decisions, which the bench leaves
+out, make most of it. The bench deck with the clock running lay 0.014 LSB from the reference, within
+the check, but took 7.3 CPU minutes instead of about 1. At this crossing the latch's decisions thus
+leave about 0.03 LSB of charge on the top plates, which the bench does not see.
