@@ -70,8 +70,9 @@ def clock_lines(reference):
                 "Rclk clk_src clk 50"]
     return ["* CLOCK HELD HIGH",
             "* The residue is read while the clock is high, with the latch in reset. The latch's decisions",
-            "* take four fifths of the time points, so the clock pin rests at vdd through its 50 ohm. They",
-            "* move the curve by under 0.015 LSB at the locked corners but by 0.03 LSB at ss_cold_high.",
+            "* take four fifths of the time points, so the clock pin rests at vdd through its 50 ohm. The",
+            "* bench stays within 0.015 LSB of the clocked reference at the locked corners, but at",
+            "* ss_cold_high the decisions alone move the curve by 0.03 LSB.",
             "Vclk clk_src 0 {vdd}",
             "Rclk clk_src clk 50"]
 
