@@ -193,10 +193,10 @@ frisar ends SIGNOFF OPEN on the one row in signoff/pending that signoff judges
 does not judge; CI prints them all.
 
 The configurations run side by side, and .ci/run prints its own wall time and CPU minutes (the user
-and system time of `make check` and every child). The clean-clone `.ci/run` of commit 9ee4930 took
-30 min 8 s of wall time and 187.2 CPU minutes on 8 cores, with `make sim-accuracy-all` running beside
-it at the lowest priority. The run of commit 8814629 had taken 58 min 11 s and 336 CPU minutes. The
-budget of 130 CPU minutes and 30 minutes of wall time is missed, and stands in signoff/pending as
+and system time of `make check` and every child). The clean-clone `.ci/run` of commit 4e5880a, with
+nothing else running on 8 cores, took 22 min 48 s of wall time and 136.9 CPU minutes and gave the same
+figures as the run of 9ee4930 in the table above. The run of commit 8814629 had taken 58 min 11 s and
+336 CPU minutes. The budget of 130 CPU minutes is missed by 7 minutes and stands in signoff/pending as
 ci_cpu_time.
 
 ## Files

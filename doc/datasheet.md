@@ -256,6 +256,8 @@ own rows and several of our own aims are not, and all stand in signoff/pending:
   (first attempt; the cause is not yet found).
 - The model's mean codes miss the transistors' by 0.167 LSB at ff_hot against ±0.15 LSB (above),
   after three attempts. This was measured before the blocks were drawn.
-- CI time: 187.2 CPU minutes against a budget of 130, and the aims a run for the levels bench (14.4
-  CPU minutes a corner against 4.5), levels_cm (2.3 to 4.7 against 1.5) and front_end (1.02 to 1.06
-  against 1).
+- CI time: 136.9 CPU minutes (clean-clone run of commit 4e5880a) against a budget of 130, and the
+  aims a run for the levels bench (9.6 to 10.0 CPU minutes a corner against 4.5), levels_cm (1.8 to
+  3.2 against 1.5) and front_end (1.02 to 1.06 against 1).
+- `make sim-accuracy-all`: front_end's cheaper deck lies 0.031 LSB from the reference at ss_cold_high
+  against 0.02.

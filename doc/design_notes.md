@@ -1259,10 +1259,14 @@ them, from the clean-clone run of commit 9ee4930, whose machine was loaded.
 | cdac, bootstrap_switch, comparator_input, comparator | their rows and faults | 3 each, comparator_offset 3 | under 0.5 |
 | build and tests | flow, model, layouts, pytest | 1 | about 5 in all |
 
-This count gives about 150 CPU minutes. The clean-clone `.ci/run` of commit 9ee4930 printed 187.2
-CPU minutes and 30 min 8 s of wall time on 8 cores, while `make sim-accuracy-all` ran beside it at
-the lowest priority, and ended green. The run of commit 8814629 had taken 336 CPU minutes and 58 min
-11 s. The budget of 130 CPU minutes is missed. Most of what is left is the converter decks (levels,
+This count gives about 150 CPU minutes at the loaded run's figures. The clean-clone `.ci/run` of
+commit 9ee4930 printed 187.2 CPU minutes and 30 min 8 s of wall time on 8 cores, while `make
+sim-accuracy-all` ran beside it at the lowest priority, and ended green. The clean-clone run of commit
+4e5880a (decks unchanged but for a comment) had the machine to itself and printed 136.9 CPU minutes and
+22 min 48 s, with the same figures. In that run the levels bench took 9.6 to 10.0 CPU minutes a
+corner, levels_cm 1.8 to 2.1 at the locked corners and 3.1 to 3.2 at the crossings, and power 2.2 to
+2.4. The run of commit 8814629 had taken 336 CPU minutes and 58 min 11 s. The budget of 130 CPU
+minutes is missed by 7. Most of what is left is the converter decks (levels,
 levels_cm and power, about 80 CPU minutes at 15 CPU seconds a simulated µs on the drawn blocks), the
 model bench's 16 runs and about 50 comparator_offset runs across the benches. The levers not yet
 tried are a shorter tail after the last level (the last code is out most of a conversion before the deck ends),
