@@ -1242,24 +1242,24 @@ extracted array, commit 8814629):
 ### The count and the clean-clone run
 
 Runs of one CI, with every drawn block extracted. The CPU minutes a run are from runs at tt alone
-unless a CI run is named. The levels and levels_cm figures are ngspice's own, as their benches print
-them, from the clean-clone run of commit 9ee4930, whose machine was loaded.
+unless a CI run is named. The levels, levels_cm and power figures are ngspice's own, as their benches
+print them, from the clean-clone run of commit 4e5880a, which had the machine to itself.
 
 | configuration | bench | runs | CPU minutes a run |
 |---|---|---|---|
-| frisar | levels (with its model comparison's block decks) | 3 | 14.4 to 14.5 |
-| frisar | levels_cm | 6 | 2.3 to 3.2 |
+| frisar | levels (with its model comparison's block decks) | 3 | 9.6 to 10.0 |
+| frisar | levels_cm | 6 | 1.8 to 2.1 |
 | frisar | model (front_end, cdac_dnl, dither, comparator_offset, comparator_noise, the model) | 13 | 2.9 at tt |
 | frisar | comparator_offset | 30 samples | 0.5 |
-| frisar | power | 1 | about 4 |
+| frisar | power | 3 | 2.2 to 2.4 |
 | frisar | cdac_dnl, comparator_noise, comparator_decision, dither, bootstrap, comparator_input | 30, 9, 9, 3, 3, 3 | 0.07, 0.05, 0.3, 0.45, under 0.1, under 0.1 |
 | frisar | faults: slow_gate_discharge (model), dither_ditn_same_code (dither), swap_up_dn (logic) | 3, 3, 1 | 2.9, 0.45, under 0.5 |
-| crossings | levels_cm | 4 | 4.4 to 4.7 |
+| crossings | levels_cm | 4 | 3.1 to 3.2 |
 | crossings | front_end, comparator_decision, comparator_noise, dither, bootstrap, comparator_input | 4, 12, 12, 4, 4, 4 | 1.05, 0.3, 0.05, 0.45, small |
 | cdac, bootstrap_switch, comparator_input, comparator | their rows and faults | 3 each, comparator_offset 3 | under 0.5 |
 | build and tests | flow, model, layouts, pytest | 1 | about 5 in all |
 
-This count gives about 150 CPU minutes at the loaded run's figures. The clean-clone `.ci/run` of
+This count gives about 125 to 135 CPU minutes. The clean-clone `.ci/run` of
 commit 9ee4930 printed 187.2 CPU minutes and 30 min 8 s of wall time on 8 cores, while `make
 sim-accuracy-all` ran beside it at the lowest priority, and ended green. The clean-clone run of commit
 4e5880a (decks unchanged but for a comment) had the machine to itself and printed 136.9 CPU minutes and
