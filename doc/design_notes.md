@@ -1259,7 +1259,7 @@ print them, from the clean-clone run of commit 4e5880a, which had the machine to
 | cdac, bootstrap_switch, comparator_input, comparator | their rows and faults | 3 each, comparator_offset 3 | under 0.5 |
 | build and tests | flow, model, layouts, pytest | 1 | about 5 in all |
 
-This count gives about 150 CPU minutes, more than the runs printed, since its model and offset figures come from runs at tt alone with the long records. The clean-clone `.ci/run` of
+This count gives about 150 CPU minutes, more than the unloaded run printed, since its model and offset figures come from runs at tt alone with the long records. The clean-clone `.ci/run` of
 commit 9ee4930 printed 187.2 CPU minutes and 30 min 8 s of wall time on 8 cores, while `make
 sim-accuracy-all` ran beside it at the lowest priority, and ended green. The clean-clone run of commit
 4e5880a (decks unchanged but for a comment) had the machine to itself and printed 136.9 CPU minutes and
