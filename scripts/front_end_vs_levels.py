@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from converter import CONVERSION_NS, START_NS  # noqa: E402
+from converter import CONVERSION_NS, LEAD, first_level_ns  # noqa: E402
 from measure.levels import level_fractions, read_codes  # noqa: E402
 from tests.lfsr_model import conversion_codes  # noqa: E402
 
@@ -32,7 +32,7 @@ def kept_conversions(rows, per_level, discard):
     period = (per_level + discard) * CONVERSION_NS
     levels = [[] for _ in range(16)]
     for index, time_ns, code in rows:
-        level = int(np.floor((time_ns - START_NS) / period))
+        level = int(np.floor((time_ns - first_level_ns(LEAD)) / period))
         if 0 <= level < 16:
             levels[level].append((index, code))
     return [level[discard:discard + per_level] for level in levels]

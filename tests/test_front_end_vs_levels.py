@@ -22,10 +22,13 @@ def test_dither_code_moves_the_sample_by_a_sixteenth_with_sign():
 def test_kept_conversions_skip_the_discarded_ones():
     script = load_script()
     period = 13 * script.CONVERSION_NS
-    rows = [(index, script.START_NS + index * script.CONVERSION_NS + 1.0, 512) for index in range(16 * 13)]
+    start = script.first_level_ns(script.LEAD)
+    rows = [(index, start + (index - script.LEAD) * script.CONVERSION_NS + 1.0, 512)
+            for index in range(script.LEAD + 16 * 13)]
     levels = script.kept_conversions(rows, 12, 1)
     assert [len(level) for level in levels] == [12] * 16
-    assert levels[1][0][0] == 14
+    assert levels[0][0][0] == script.LEAD + 1
+    assert levels[1][0][0] == script.LEAD + 14
     assert levels[0][-1][1] == 512
     assert period == pytest.approx(13 * 1000.0)
 
