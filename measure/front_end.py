@@ -14,8 +14,9 @@ from measure.plates import read_wrdata
 # Level j samples (j/16 - 1) * 15/16 of full scale, so the end levels stay inside the array's range at
 # every corner's gain and no level is read with its code clamped and the preamplifier steered. Each
 # level is one conversion period of 16 clocks: cycle 15 starts at edge FIRST_EDGE + 16 j, sample falls
-# four edges later, bits 8..0 switch at the edges of cycles 6..14, and the residue is read just before
-# the clock falls in cycle 14, where the last decision starts. Sample starts low, so the boost
+# four edges later, and the residue is read just before the clock falls in cycle 14, where the last
+# decision starts. The reference deck switches bits 8..0 at the edges of cycles 6..14 as the converter
+# does, and the bench switches all of them at bit 8's edge. Sample starts low, so the boost
 # capacitors charge before anything is sampled.
 # One conversion at level 0's input, whose residue is not read, comes first. On the extracted switch
 # at ss_cold the first turn-off after the start let the held top plates drift by 5 LSB in 30 ns, and
@@ -34,6 +35,7 @@ EXPECTED_GAIN = 1.0375
 TONE_DBFS = -1.0
 HARMONICS = 15
 POINTS = 4096
+CURVE_HEADER = ["input_lsb", "sampled_lsb", "bow_lsb"]
 
 
 def level_lsb(count=LEVELS):
@@ -161,9 +163,34 @@ def sampled_curve(residue_lsb, codes):
 
 def write_curve(path, input_lsb, output_lsb):
     bow = end_point_bow(input_lsb, output_lsb)
-    lines = ["input_lsb  sampled_lsb  bow_lsb"]
+    lines = ["  ".join(CURVE_HEADER)]
     lines += [f"{x:+9.1f}  {y:+11.4f}  {b:+8.4f}" for x, y, b in zip(input_lsb, output_lsb, bow)]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_curve(path):
+    """Input, sampled value and bow of every row of a front_end_curve.txt, as write_curve leaves them."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not lines or lines[0].split() != CURVE_HEADER:
+        raise MeasurementError(f"{path}: the first line is not '{'  '.join(CURVE_HEADER)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not three numbers: {line.strip()!r}") from None
+        if len(values) != 3 or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{path}:{number}: not three numbers: {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path}: no points")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def run_curve(folder, vref):

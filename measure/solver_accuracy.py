@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import front_end
 from measure.front_end import LEVELS
 from measure.levels import MeasurementError
 
 CURVE_LIMIT_LSB = 0.02
-CURVE_HEADER = ["input_lsb", "sampled_lsb", "bow_lsb"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # RUN FOLDERS
@@ -21,21 +21,10 @@ CONVERTER = "converter_settings"
 
 def read_curve(path):
     """Input and sampled value of every level from a front_end_curve.txt."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0] != CURVE_HEADER:
-        raise MeasurementError(f"{path}: the first line is not {' '.join(CURVE_HEADER)}")
-    try:
-        rows = np.array([[float(word) for word in words] for words in lines[1:]], dtype=float)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if rows.ndim != 2 or rows.shape != (LEVELS, len(CURVE_HEADER)):
-        raise MeasurementError(f"{path}: expected {LEVELS} rows of {len(CURVE_HEADER)} numbers")
-    if not np.all(np.isfinite(rows)):
-        raise MeasurementError(f"{path}: a value is not a number")
-    return rows[:, 0], rows[:, 1]
+    inputs, sampled, _ = front_end.read_curve(path)
+    if len(inputs) != LEVELS:
+        raise MeasurementError(f"{path}: expected {LEVELS} rows of 3 numbers")
+    return inputs, sampled
 
 
 def curve_difference(bench, reference):

@@ -12,14 +12,13 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import spectrum  # noqa: E402
+from measure import front_end, spectrum  # noqa: E402
 from measure.levels import MeasurementError  # noqa: E402
 from measure.linearity import code_density  # noqa: E402
 
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
 PIXELS_ACROSS = 600
-FRONT_END_HEADER = ["input_lsb", "sampled_lsb", "bow_lsb"]
 
 
 # INPUTS
@@ -33,27 +32,10 @@ def load_codes(source, points, column=0):
 
 def read_front_end_curve(path):
     """Input and bow columns of a front_end_curve.txt, in LSB."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not lines or lines[0].split() != FRONT_END_HEADER:
-        raise MeasurementError(f"{path}: the first line is not '{'  '.join(FRONT_END_HEADER)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not three numbers: {line.strip()!r}") from None
-        if len(values) != 3 or not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{path}:{number}: not three numbers: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
+    input_lsb, _, bow_lsb = front_end.read_curve(path)
+    if len(input_lsb) < 2:
         raise MeasurementError(f"{path}: fewer than two points")
-    data = np.array(rows)
-    return data[:, 0], data[:, 2]
+    return input_lsb, bow_lsb
 
 
 # HELPERS
@@ -203,11 +185,11 @@ def plot_front_end(path, run, curves):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Pictures of frisar's front-end curve and code-density run.")
     commands = parser.add_subparsers(dest="command", required=True)
-    front_end = commands.add_parser("front-end", help="bow of one or more front_end_curve.txt files")
-    front_end.add_argument("curves", nargs="+", help="LABEL=FILE or FILE")
+    curve_command = commands.add_parser("front-end", help="bow of one or more front_end_curve.txt files")
+    curve_command.add_argument("curves", nargs="+", help="LABEL=FILE or FILE")
     linearity = commands.add_parser("linearity", help="DNL and INL of a file of codes")
     linearity.add_argument("codes")
-    for command in (front_end, linearity):
+    for command in (curve_command, linearity):
         command.add_argument("--run", required=True, help="the run that made the data, printed as the title")
         command.add_argument("--out", required=True, help="PNG to write")
     options = parser.parse_args(arguments)
