@@ -25,10 +25,12 @@ LEAD = 1
 # reversal of a few ps. The event itself is kept, so this one message is not an error.
 SHIM_NOTE = re.compile(r"time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI")
 EDGE_NS = 20.0
+RELEASE_NS = 200.0
 
 CORE_PINS = (["vinp", "vinn", "vref", "vdd", "0", "clk", "sample"]
              + [f"up{bit}" for bit in range(8, -1, -1)] + [f"dn{bit}" for bit in range(8, -1, -1)]
              + [f"code{bit}" for bit in range(3, -1, -1)] + ["apply", "cmp_en", "comp_out", "clk_int"])
+LOGIC_OUTPUTS = CORE_PINS[6:-2]
 
 
 def env(name):
@@ -56,10 +58,21 @@ def input_pwl(fractions, level_ns, vref, vcm_in, sign, lead=0):
     return " ".join(f"{time:.1f}n {volts:.6f}" for time, volts in points)
 
 
-def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None):
+def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None, power_up=None):
+    """Whole-converter deck. power_up=(ramp_ns, release_ns, stop_ns) ramps every supply from 0 V and
+    drives the core's logic pins through cell buffers on the logic's own supply."""
     vdd, vref, vcm_in = supply()
     vvp = cosim_image()
     stop_ns = first_level_ns(lead) + len(fractions) * level_ns + CONVERSION_NS
+    release_ns = RELEASE_NS
+    supplies = [f"Vdd vdd_ext 0 {vdd}", f"Vref vref_ext 0 {vref}"]
+    core_pins, drivers = CORE_PINS, []
+    if power_up:
+        ramp_ns, release_ns, stop_ns = power_up
+        supplies = [f"Vdd vdd_ext 0 pwl(0 0 {ramp_ns}n {vdd})", f"Vref vref_ext 0 pwl(0 0 {ramp_ns}n {vref})",
+                    f"Vdl vdl_ext 0 pwl(0 0 {ramp_ns}n {vdd})", "Rdl vdl_ext vdl_pkg 1", "Ldl vdl_pkg vdd_logic 1n"]
+        core_pins = [f"{pin}_core" if pin in LOGIC_OUTPUTS else pin for pin in CORE_PINS]
+        drivers = logic_drivers()
     lines = [
         f"converter at {os.environ.get('SIGNOFF_CORNER', '?')}",
         f".include {env('SIGNOFF_HEADER')}",
@@ -67,8 +80,9 @@ def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None):
         f".include {ROOT / 'cells' / 'frisar_core.spice'}",
         "",
         "* SUPPLIES THROUGH THE PACKAGE",
-        f"Vdd vdd_ext 0 {vdd}", "Rdd vdd_ext vdd_pkg 1", "Ldd vdd_pkg vdd 1n",
-        f"Vref vref_ext 0 {vref}", "Rref vref_ext vref_pkg 1", "Lref vref_pkg vref 1n",
+        supplies[0], "Rdd vdd_ext vdd_pkg 1", "Ldd vdd_pkg vdd 1n",
+        supplies[1], "Rref vref_ext vref_pkg 1", "Lref vref_pkg vref 1n",
+        *supplies[2:],
         "",
         "* CLOCK, 16 MHz through 50 ohm with 1 ns edges",
         f"Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {CLOCK_NS / 2 - 1}n {CLOCK_NS}n)",
@@ -79,10 +93,11 @@ def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None):
         f"Vinn vinn_src 0 pwl({input_pwl(fractions, level_ns, vref, vcm_in, -1, lead)})", "Rinn vinn_src vinn 50",
         "",
         "* PINS OF THE LOGIC",
-        f"Vrst rst_src 0 pwl(0 0 200n 0 201n {vdd})", "Rrst rst_src rst_n 50",
+        f"Vrst rst_src 0 pwl(0 0 {release_ns:g}n 0 {release_ns + 1:g}n {vdd})", "Rrst rst_src rst_n 50",
         f"Vdit dit_src 0 {vdd}", "Rdit dit_src dither_en 50",
         "",
-        "Xcore " + " ".join(CORE_PINS) + " frisar_core",
+        "Xcore " + " ".join(core_pins) + " frisar_core",
+        *drivers,
         "",
         "* LOGIC IN D_COSIM",
         f".param vdd={vdd}",
@@ -100,6 +115,16 @@ def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def logic_drivers():
+    """A buf_2 on the logic's supply and 10 fF of wire between each logic output and the core."""
+    cells = Path(env("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    lines = ["", "* LOGIC OUTPUT BUFFERS", f".include {cells}"]
+    for pin in LOGIC_OUTPUTS:
+        lines += [f"Xdrv_{pin} {pin} 0 0 vdd_logic vdd_logic {pin}_core sky130_fd_sc_hd__buf_2",
+                  f"Cdrv_{pin} {pin}_core 0 10f"]
+    return lines
 
 
 # SOLVER SETTINGS

@@ -100,3 +100,17 @@ def largest_difference(groups, other_groups):
     if len(groups) != len(other_groups) or any(len(a) != len(b) for a, b in zip(groups, other_groups)):
         raise MeasurementError("the two runs do not hold the same conversions")
     return int(max(np.max(np.abs(np.subtract(a, b))) for a, b in zip(groups, other_groups)))
+
+
+def first_code_error(rows, release_ns, following=3):
+    """First code after a reset released at release_ns, less the mean of the next `following` codes, in LSB."""
+    if len(rows) < following + 1:
+        raise MeasurementError(f"{len(rows)} codes after reset, {following + 1} needed")
+    kept = rows[:following + 1]
+    for expected, (index, _, _) in enumerate(kept):
+        if index != expected:
+            raise MeasurementError(f"conversion {expected} is missing from the codes")
+    if kept[0][1] <= release_ns:
+        raise MeasurementError(f"the first code was sampled at {kept[0][1]} ns, before the release at {release_ns} ns")
+    codes = [code for _, _, code in kept]
+    return float(codes[0] - np.mean(codes[1:]))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.levels import (MeasurementError, end_point_errors, gain, group_by_level,
+from measure.levels import (MeasurementError, end_point_errors, first_code_error, gain, group_by_level,
                             largest_difference, level_fractions, level_inputs_lsb, max_error_lsb,
                             read_codes)
 
@@ -116,3 +116,41 @@ def test_largest_difference_is_taken_either_way():
     assert largest_difference([[11, 12], [2]], [[10, 12], [5]]) == 3
     with pytest.raises(MeasurementError):
         largest_difference([[1, 2]], [[1]])
+
+
+# FIRST CODE AFTER RESET
+def power_up_rows(codes, first_ns=1885.5):
+    return [(index, first_ns + index * 1000.0, code) for index, code in enumerate(codes)]
+
+
+def test_first_code_short_of_the_rest_is_negative():
+    assert first_code_error(power_up_rows([814, 1010, 1009, 1009]), 1500.0) == pytest.approx(-195.333, abs=1e-3)
+
+
+def test_first_code_above_the_rest_is_positive():
+    assert first_code_error(power_up_rows([1012, 1010, 1009, 1008]), 1500.0) == pytest.approx(3.0)
+
+
+def test_first_code_reads_only_the_following_codes():
+    rows = power_up_rows([1009, 1010, 1008, 1009, 200, 300])
+    assert first_code_error(rows, 1500.0) == pytest.approx(0.0)
+    assert first_code_error(rows, 1500.0, following=4) == pytest.approx(1009 - (1010 + 1008 + 1009 + 200) / 4)
+
+
+def test_first_code_needs_its_following_codes():
+    with pytest.raises(MeasurementError):
+        first_code_error(power_up_rows([1009, 1010, 1008]), 1500.0)
+    with pytest.raises(MeasurementError):
+        first_code_error([], 1500.0)
+
+
+def test_first_code_needs_consecutive_conversions():
+    rows = power_up_rows([1009, 1010, 1008, 1009])
+    rows[2] = (3, rows[2][1], rows[2][2])
+    with pytest.raises(MeasurementError):
+        first_code_error(rows, 1500.0)
+
+
+def test_code_sampled_before_release_fails():
+    with pytest.raises(MeasurementError):
+        first_code_error(power_up_rows([1009, 1010, 1008, 1009], first_ns=1400.0), 1500.0)
