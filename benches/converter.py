@@ -70,7 +70,7 @@ def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None, power
     if power_up:
         ramp_ns, release_ns, stop_ns = power_up
         supplies = [f"Vdd vdd_ext 0 pwl(0 0 {ramp_ns}n {vdd})", f"Vref vref_ext 0 pwl(0 0 {ramp_ns}n {vref})",
-                    f"Vdl vdl_ext 0 pwl(0 0 {ramp_ns}n {vdd})", "Rdl vdl_ext vdl_pkg 1", "Ldl vdl_pkg vdd_logic 1n"]
+                    f"Vdl vdl_ext 0 pwl(0 0 {ramp_ns}n {vdd})", "Rdl vdl_ext vdd_logic 1"]
         core_pins = [f"{pin}_core" if pin in LOGIC_OUTPUTS else pin for pin in CORE_PINS]
         drivers = logic_drivers()
     lines = [
@@ -119,6 +119,8 @@ def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None, power
 
 def logic_drivers():
     """A buf_2 on the logic's supply and 10 fF of wire between each logic output and the core."""
+    # The logic's supply has no package inductance here. The routed logic's own capacitance is not in
+    # the deck, and 1 nH against the buffers alone rings far above any real edge and halves the time step.
     cells = Path(env("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     lines = ["", "* LOGIC OUTPUT BUFFERS", f".include {cells}"]
     for pin in LOGIC_OUTPUTS:

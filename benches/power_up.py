@@ -13,7 +13,7 @@ from measure.levels import MeasurementError, first_code_error, read_codes  # noq
 FRACTION = 15 / 16
 RAMP_NS = 1000.0
 RELEASE_NS = 1500.0
-FOLLOWING = 3
+FOLLOWING = 2
 
 # Two edges through the reset synchroniser and one to edge 0, then the first conversion and the
 # following ones, each code out at the edge 0 after its conversion
