@@ -124,8 +124,11 @@ module frisar_model_tb;
   // Line k is applied when sample rises ahead of conversion k and is held
   int sampled = 0;
 
+  // Where the simulator starts sample at x, reset takes it to 0, which is
+  // no sampling instant
   always @(negedge sample_a)
-    sampled++;
+    if (rst_n)
+      sampled++;
 
   always @(posedge sample_a)
     if (sampled > 0 && sampled < inputs.size())

@@ -26,8 +26,8 @@ module frisar_sar (
   assign advance    = (next_cycle == 4'd0);
 
   // CYCLE COUNTER
-  // Reset parks the counter in cycle 15, so the first conversion after
-  // reset still samples for five cycles.
+  // Reset parks the counter in cycle 15 with sample low, so the first
+  // conversion after reset samples for four cycles, from edge 0.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       cycle <= 4'd15;
@@ -45,9 +45,12 @@ module frisar_sar (
   end
 
   // PHASE OUTPUTS
+  // sample is low in reset because the sampling switches charge their
+  // boost capacitors only while it is low. After a power-up they would
+  // otherwise be empty at the first sampling instant.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sample <= 1'b1;
+      sample <= 1'b0;
       cmp_en <= 1'b0;
       apply  <= 1'b0;
     end else begin

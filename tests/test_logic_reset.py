@@ -21,3 +21,11 @@ def test_reset_test_fails_on_unreset_output(tmp_path):
     passed, failed = logic_sim.counts(output, "reset checks")
     assert failed > 0
     assert logic_sim.figure(output, "reset_unknown_outputs") == 1
+
+
+def test_reset_test_fails_on_sample_high_in_reset(tmp_path):
+    rtl_dir = logic_sim.patched_rtl(tmp_path, CASES / "sample_high_in_reset.patch")
+    output = run_reset(tmp_path, rtl_dir)
+    passed, failed = logic_sim.counts(output, "reset checks")
+    assert failed > 0
+    assert logic_sim.figure(output, "reset_unknown_outputs") == 0

@@ -28,7 +28,8 @@ module tb_frisar_codes;
   always #(PERIOD / 2) clk = ~clk;
 
   // The pin changes at random so the sequence is seen to run in both modes.
-  always @(negedge sample) begin
+  // Reset takes sample from x to 0, which is no conversion.
+  always @(negedge sample) if (rst_n) begin
     $display("code %0d %0d", conversion, code);
     conversion++;
     lcg_state = (lcg_state * 1103515245 + 12345) & 32'h7fffffff;

@@ -193,6 +193,8 @@ module tb_frisar_logic;
     // two edges through the reset synchroniser, then edge 0
     repeat (2) @(posedge clk);
     #1 edge_count = -1;
+    if (sample !== 1'b0)
+      timing_error("sample high before edge 0", 0, 15);
     forever @(posedge clk) edge_count++;
   end
 

@@ -23,7 +23,7 @@ module tb_frisar_reset;
   );
 
   // valid, dout, sample, up, dn, code, apply, cmp_en
-  assign reset_value = {1'b0, 10'd0, 1'b1, 9'd0, 9'd0, SEED[3:0], 1'b0, 1'b0};
+  assign reset_value = {1'b0, 10'd0, 1'b0, 9'd0, 9'd0, SEED[3:0], 1'b0, 1'b0};
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 

@@ -22,7 +22,7 @@ schematics.
 | vref | analog in | 1.5 V reference, about 29 µA mean at 1 MS/s |
 | vdd, vss | supply | 1.71 to 1.89 V |
 | clk | in | 16 MHz, 50% duty, 16 clocks a conversion |
-| rst_n | in | asynchronous assert, synchronous release |
+| rst_n | in | asynchronous assert, synchronous release; hold low until vdd and vref are up |
 | dither_en | in | dither on when high; asynchronous, synchronised and taken at the start of a conversion |
 | dout[9:0] | out | offset binary, mid-scale between 511 and 512 |
 | valid | out | high for the clock after each new code |
@@ -64,13 +64,16 @@ settles in the high half (31 ns).
 
 | cycle | action |
 |---|---|
+| reset | sample low, so the sampling switches' boost capacitors charge; bottom plates at vcm, dither units at vss |
 | 15, 0 to 3 | sample high for 312 ns, bottom plates at vcm, dither units at vss; the LFSR advances four shifts at edge 0 |
 | 4 | sample falls at edge 4, the sampling instant |
 | 5 | apply rises when dither is on; the MSB is decided while clk is low |
 | 6 to 14 | bits 8 down to 0 switch at the cycle's rising edge and the next bit is decided |
 | 15 | the last decision is registered, dout updates, the array returns to vcm |
 
-valid is high in cycle 0 of the next conversion. The first conversion after reset is not dithered.
+valid is high in cycle 0 of the next conversion. Reset leaves the sequencer in cycle 15 with sample
+low. The first conversion after reset starts at the third rising edge of clk after rst_n rises (edge
+0) and samples for 250 ns. It is not dithered, and its code is valid.
 
 ## Results
 
