@@ -352,3 +352,9 @@ stand in signoff/pending where they are rows.
      - `make sim-accuracy` runs at tt, ss_cold, ff_hot and ss_cold_high, and includes comparator_decision
        with the converter's settings.
      - `make sim-accuracy`.
+   * - T1
+     - After a power-up reset the first code was 197 LSB low at tt, with valid high, because reset held
+       sample high and the boost capacitors stayed empty.
+     - high
+     - sample is low in reset.
+     - row power_up_first_code.

@@ -1373,3 +1373,26 @@ from the reference and 0.021 LSB from the bench, so the latch's decisions, which
 out, make most of it. The bench deck with the clock running lay 0.014 LSB from the reference, within
 the check, but took 7.3 CPU minutes instead of about 1. At this crossing the latch's decisions thus
 leave about 0.03 LSB of charge on the top plates, which the bench does not see.
+
+## Power-up reset
+
+The converter benches start from the operating point with the supplies up, and drop the first
+conversion after reset, so none of them saw a converter powered from 0 V. benches/power_up.py ramps
+vdd, vref and the logic's supply from 0 V in 1 µs, releases rst_n at 1.5 µs, and drives each logic
+output into the core through a sky130_fd_sc_hd__buf_2 with 10 fF. At tt on commit 2086b4c (signoff
+sim, drawn blocks extracted) the first code after reset was 813 against 1010 and 1010 (−197 LSB,
+row power_up_first_code at ±2 LSB), and valid was high for it. The sequencer's reset held sample
+high, while the sampling switches charge their boost capacitors only while sample is low, so after
+the ramp they were empty and top_p reached only 1.047 V of a 1.603 V input by the first sampling
+instant. We fixed it in the sequencer, whose reset now holds sample low. The first conversion after
+reset now samples for four cycles instead of five, from the same edge 0, so its sampling instant is
+unchanged.
+At tt on commit 2fd7824 the first code was 1010 against 1010 and 1009 (+0.5 LSB), with top_p at
+1.603 V.
+
+The bench took 4.6 CPU minutes at tt on commit 7e772cf. Scratch runs of its deck to 2.7 µs (ngspice
+alone, `rusage all`) took 101 s and 26,493 Newton iterations as written, 83 s and 22,443 without the
+1 nH package path on the logic's supply, which rang against the buffers alone, and 56 s and 22,409
+with no buffers. The buffers stay, because they are what the logic's outputs look like while the
+supplies ramp. The inductance went, and two following codes replace three, so the bench takes 2.6
+CPU minutes a corner (tt, commit 2086b4c).
