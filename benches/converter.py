@@ -120,7 +120,8 @@ def deck(fractions, level_ns, measures=(), saves=(), lead=0, options=None, power
 def logic_drivers():
     """A buf_2 on the logic's supply and 10 fF of wire between each logic output and the core."""
     # The logic's supply has no package inductance here. The routed logic's own capacitance is not in
-    # the deck, and 1 nH against the buffers alone rings far above any real edge and halves the time step.
+    # the deck, and 1 nH against the buffers alone rings far above any real edge, which cost a fifth
+    # more time points.
     cells = Path(env("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     lines = ["", "* LOGIC OUTPUT BUFFERS", f".include {cells}"]
     for pin in LOGIC_OUTPUTS:

@@ -32,7 +32,7 @@ def main():
                              power_up=(RAMP_NS, RELEASE_NS, STOP_NS)))
     try:
         rows = read_codes(run / "codes.txt")
-        error = first_code_error(rows, RELEASE_NS, FOLLOWING)
+        difference = first_code_error(rows, RELEASE_NS, FOLLOWING)
     except (MeasurementError, OSError) as error:
         raise SystemExit(f"power_up: {error}")
 
@@ -43,7 +43,7 @@ def main():
         print(f"{plate} at the first sampling instant {float(match.group(1)):.3f} V")
     codes = [code for _, _, code in rows[:FOLLOWING + 1]]
     print(f"first code {codes[0]}, then {' '.join(str(code) for code in codes[1:])}")
-    print(f"first_code_error_lsb = {error:.2f}")
+    print(f"first_code_error_lsb = {difference:.2f}")
 
 
 if __name__ == "__main__":
