@@ -1,3 +1,5 @@
+import pytest
+
 from tests import logic_sim
 
 CASES = logic_sim.CASES
@@ -15,17 +17,11 @@ def test_outputs_known_after_reset(tmp_path):
     assert logic_sim.figure(output, "reset_unknown_outputs") == 0
 
 
-def test_reset_test_fails_on_unreset_output(tmp_path):
-    rtl_dir = logic_sim.patched_rtl(tmp_path, CASES / "unreset_valid.patch")
+# valid left out of reset stays unknown, sample high in reset is known but wrong
+@pytest.mark.parametrize("patch, unknown", [("unreset_valid.patch", 1), ("sample_high_in_reset.patch", 0)])
+def test_reset_test_fails_on_planted_bug(tmp_path, patch, unknown):
+    rtl_dir = logic_sim.patched_rtl(tmp_path, CASES / patch)
     output = run_reset(tmp_path, rtl_dir)
     passed, failed = logic_sim.counts(output, "reset checks")
     assert failed > 0
-    assert logic_sim.figure(output, "reset_unknown_outputs") == 1
-
-
-def test_reset_test_fails_on_sample_high_in_reset(tmp_path):
-    rtl_dir = logic_sim.patched_rtl(tmp_path, CASES / "sample_high_in_reset.patch")
-    output = run_reset(tmp_path, rtl_dir)
-    passed, failed = logic_sim.counts(output, "reset checks")
-    assert failed > 0
-    assert logic_sim.figure(output, "reset_unknown_outputs") == 0
+    assert logic_sim.figure(output, "reset_unknown_outputs") == unknown
