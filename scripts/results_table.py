@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = {
     "levels": "transistors, drawn blocks extracted, logic in d_cosim",
     "levels_cm": "transistors, drawn blocks extracted, logic in d_cosim",
+    "power_up": "transistors, drawn blocks extracted, logic in d_cosim through cell buffers",
     "model": "model, parameters from block runs (drawn blocks extracted)",
     "power": "transistors and routed logic (OpenSTA)",
     "cdac_dnl": "extracted CDAC",
