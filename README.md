@@ -34,7 +34,7 @@ resistor from vdd, so no stability or start-up row applies. A change that adds e
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, the main curves and the power
-breakdown. Every figure below comes from the clean-clone `.ci/run` of commit 9ee4930 on 2026-12-23,
+breakdown. Every figure below comes from the clean-clone `.ci/run` of commit a01faf9 on 2026-12-24,
 which ran `signoff run` on every configuration in signoff/. bootstrap_switch, cdac, comparator,
 comparator_input and crossings ended SIGNOFF PASS. frisar ended SIGNOFF OPEN, because the comparator's
 offset under mismatch misses its row on the extracted comparator (below, and in signoff/pending).
@@ -56,13 +56,14 @@ and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst corner i
 | small_tone_spur_mismatch | ≤ -80 | -89.06 |  | -82.72 | dBFS | model, parameters from block runs (drawn blocks extracted), 10 samples |
 | sfdr_stretch (stretch) | ≥ 75 | 75.94 | 78.03 | 79.85 | dBc | model, parameters from block runs (drawn blocks extracted) |
 | small_tone_spur_stretch (stretch) | ≤ -90 | -95.92 | -95.89 | -95.86 | dBFS | model, parameters from block runs (drawn blocks extracted) |
-| power | ≤ 400 | 189.8 | 189.8 | 189.8 | uW | transistors and routed logic (OpenSTA) |
+| power | ≤ 400 | 179.7 | 179.7 | 179.7 | uW | transistors and routed logic (OpenSTA) |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed logic, OpenSTA |
-| flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
-| flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
+| flow_setup_slack | ≥ 0 | 1.433 | 1.433 | 1.433 | ns | routed logic, OpenSTA |
+| flow_hold_slack | ≥ 0 | 0.1298 | 0.1298 | 0.1298 | ns | routed logic, OpenSTA |
 | levels_common_mode | ≤ 2 | 0.5 |  | 0.733 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| power_up_first_code | ≥ -2 and ≤ 2 | 0 | 0.5 | 1 | LSB | transistors, drawn blocks extracted, logic in d_cosim through cell buffers |
 | cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.61 | 8.62 | 8.63 | dB | model, parameters from block runs (drawn blocks extracted) |
 | front_end_sfdr | ≥ 74 | 76.66 | 78.58 | 80.55 | dBc | model, parameters from block runs (drawn blocks extracted) |
 | front_end_sfdr_mismatch | ≥ 74 | 74.06 |  | 82.3 | dBc | model, parameters from block runs (drawn blocks extracted), 10 samples |
@@ -74,7 +75,7 @@ and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst corner i
 | comparator_offset | ≥ -15 and ≤ 15 | -15.39 | 3sigma -15.39 | 15.26 | mV | extracted comparator, 30 samples |
 | dither_settling | ≤ 1 | 0.6015 | 0.6501 | 0.7071 | mV | schematic |
 | dither_return | ≤ 0.1 | 2.43e-05 | 2.443e-05 | 0.000105 | mV | schematic |
-| bottom_plate_return | ≤ 0.05 | 0.0039 | 0.0039 | 0.0308 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| bottom_plate_return | ≤ 0.05 | 0.0054 | 0.0054 | 0.032 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
 | sampling_switch_resistance | ≤ 100 | 59.03 | 59.82 | 60 | ohm | extracted switch |
 | sampling_switch_drive | ≥ 0.9 | 0.9172 | 0.939 | 0.9479 |  | extracted switch |
 
@@ -95,7 +96,7 @@ prints.
 Each drawn block has a configuration of kind analog in signoff/ (DRC in KLayout and Magic, LVS in
 Netgen, extraction with capacitance only) with one row on the block alone, at the three locked
 corners. Each ends SIGNOFF PASS. The figures below come from those configurations in the clean-clone
-run of commit 9ee4930, and the notes under them from `signoff extract` on the same layouts. Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF.
+run of commit a01faf9, and the notes under them from `signoff extract` on the same layouts. Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF.
 
 | block | area (µm²) | wiring (fF) | row on the block alone, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -193,11 +194,12 @@ frisar ends SIGNOFF OPEN on the one row in signoff/pending that signoff judges
 does not judge; CI prints them all.
 
 The configurations run side by side, and .ci/run prints its own wall time and CPU minutes (the user
-and system time of `make check` and every child). The clean-clone `.ci/run` of commit 4e5880a, with
-nothing else running on 8 cores, took 22 min 48 s of wall time and 136.9 CPU minutes and gave the same
-figures as the run of 9ee4930 in the table above. The run of commit 8814629 had taken 58 min 11 s and
-336 CPU minutes. The budget of 130 CPU minutes is missed by 7 minutes and stands in signoff/pending as
-ci_cpu_time.
+and system time of `make check` and every child). The clean-clone `.ci/run` of commit a01faf9 took
+53 min 18 s of wall time and 333.7 CPU minutes on 8 cores of 2.0 GHz. The clean-clone run of commit
+4e5880a had taken 22 min 48 s and 136.9 CPU minutes on another machine, where levels_cm took 1.8 to 2.1
+CPU minutes a run at the locked corners against 6.7 to 7.4 here, and power 2.2 to 2.4 against 5.0 to
+7.6. The budget of 130 CPU minutes and 30 minutes is missed and
+stands in signoff/pending as ci_cpu_time.
 
 ## Files
 
@@ -208,8 +210,8 @@ ci_cpu_time.
 | rtl/ | frisar_logic, the SAR sequencer and the LFSR |
 | model/ | the real-number model, its testbench and model/run.py, which runs it |
 | flow/ | the OpenROAD flow's configuration, SDC and script, and the corner timing of OpenSTA |
-| benches/ | ngspice decks, the converter, model, power and flow benches (Python around the tools), the logic benches and the d_cosim include; front_end.sp is generated by scripts/gen_front_end.py; accuracy/ holds the configuration and converter bench of `make sim-accuracy` |
-| measure/ | end-point fit, plate, front-end, parameter, spectrum, linearity, flow-report, logic-power and solver-accuracy measurements, with tests in tests/ |
+| benches/ | ngspice decks, the converter, power-up, model, power and flow benches (Python around the tools), the logic benches and the d_cosim include; front_end.sp is generated by scripts/gen_front_end.py; accuracy/ holds the configuration and converter bench of `make sim-accuracy` |
+| measure/ | end-point fit and first code after reset, plate, front-end, parameter, spectrum, linearity, flow-report, logic-power and solver-accuracy measurements, with tests in tests/ |
 | scripts/ | generators, the plots of doc/ (plot_spectra.py) and the datasheet's results table (results_table.py) |
 | signoff/ | frisar.toml (models), crossings.toml, one analog configuration a drawn block, the locked limits and the pending list |
 | tests/cases/ | the planted faults, the test patches and the test inputs |

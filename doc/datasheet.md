@@ -78,7 +78,7 @@ low. The first conversion after reset starts at the third rising edge of clk aft
 ## Results
 
 The table holds every row of signoff/frisar.toml at the three locked corners, from the clean-clone
-CI run of commit 9ee4930 on 2026-12-23. A row under mismatch shows its samples' range and its judged
+CI run of commit a01faf9 on 2026-12-24. A row under mismatch shows its samples' range and its judged
 statistic. The "source" column says whether a figure comes from the model, the transistors (the
 drawn blocks extracted, cdac_switches, dither_dac and clock_buffer as schematics) or the routed
 logic. The table is made by scripts/results_table.py from that run's spec/values.csv and report.json.
@@ -97,13 +97,14 @@ logic. The table is made by scripts/results_table.py from that run's spec/values
 | small_tone_spur_mismatch | ≤ -80 | -89.06 |  | -82.72 | dBFS | model, parameters from block runs (drawn blocks extracted), 10 samples |
 | sfdr_stretch (stretch) | ≥ 75 | 75.94 | 78.03 | 79.85 | dBc | model, parameters from block runs (drawn blocks extracted) |
 | small_tone_spur_stretch (stretch) | ≤ -90 | -95.92 | -95.89 | -95.86 | dBFS | model, parameters from block runs (drawn blocks extracted) |
-| power | ≤ 400 | 189.8 | 189.8 | 189.8 | uW | transistors and routed logic (OpenSTA) |
+| power | ≤ 400 | 179.7 | 179.7 | 179.7 | uW | transistors and routed logic (OpenSTA) |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed logic, OpenSTA |
-| flow_setup_slack | ≥ 0 | 1.354 | 1.354 | 1.354 | ns | routed logic, OpenSTA |
-| flow_hold_slack | ≥ 0 | 0.1759 | 0.1759 | 0.1759 | ns | routed logic, OpenSTA |
+| flow_setup_slack | ≥ 0 | 1.433 | 1.433 | 1.433 | ns | routed logic, OpenSTA |
+| flow_hold_slack | ≥ 0 | 0.1298 | 0.1298 | 0.1298 | ns | routed logic, OpenSTA |
 | levels_common_mode | ≤ 2 | 0.5 |  | 0.733 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| power_up_first_code | ≥ -2 and ≤ 2 | 0 | 0.5 | 1 | LSB | transistors, drawn blocks extracted, logic in d_cosim through cell buffers |
 | cross_spectrum_drop | ≥ 7.5 and ≤ 9.5 | 8.61 | 8.62 | 8.63 | dB | model, parameters from block runs (drawn blocks extracted) |
 | front_end_sfdr | ≥ 74 | 76.66 | 78.58 | 80.55 | dBc | model, parameters from block runs (drawn blocks extracted) |
 | front_end_sfdr_mismatch | ≥ 74 | 74.06 |  | 82.3 | dBc | model, parameters from block runs (drawn blocks extracted), 10 samples |
@@ -115,7 +116,7 @@ logic. The table is made by scripts/results_table.py from that run's spec/values
 | comparator_offset | ≥ -15 and ≤ 15 | -15.39 | 3sigma -15.39 | 15.26 | mV | extracted comparator, 30 samples |
 | dither_settling | ≤ 1 | 0.6015 | 0.6501 | 0.7071 | mV | schematic |
 | dither_return | ≤ 0.1 | 2.43e-05 | 2.443e-05 | 0.000105 | mV | schematic |
-| bottom_plate_return | ≤ 0.05 | 0.0039 | 0.0039 | 0.0308 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
+| bottom_plate_return | ≤ 0.05 | 0.0054 | 0.0054 | 0.032 | LSB | transistors, drawn blocks extracted, logic in d_cosim |
 | sampling_switch_resistance | ≤ 100 | 59.03 | 59.82 | 60 | ohm | extracted switch |
 | sampling_switch_drive | ≥ 0.9 | 0.9172 | 0.939 | 0.9479 |  | extracted switch |
 
@@ -220,12 +221,12 @@ activity of the same conversions).
 
 | part | power (µW) |
 |---|---|
-| core, vdd (preamplifier, latch, switches, buffers) | 59.2 |
+| core, vdd (preamplifier, latch, switches, buffers) | 61.2 |
 | core, vref (dither ladder of 15.0 µA and reference charge) | 28.8 |
-| logic, flip-flops | 51.1 |
-| logic, clock tree | 35.5 |
-| logic, combinational | 13.4 |
-| total | 188.0, against 400 |
+| logic, flip-flops | 51.2 |
+| logic, clock tree | 25.3 |
+| logic, combinational | 13.2 |
+| total | 179.7, against 400 |
 
 The logic's 74 flip-flops take about 43 fJ each a clock.
 
@@ -247,20 +248,22 @@ block's area, wiring and row on the block alone.
 - The comparator's input quad is in common centroid, and its two halves are mirror images.
 
 The other blocks are schematics, and the logic is routed by the stock OpenROAD flow (`make flow`,
-sky130hd at 16 MHz): 0 route violations, worst setup slack 1.354 ns (slow) and worst hold slack
-0.176 ns (fast), both with a 5% derate, 74 flip-flops in 3,709 µm² of cells.
+sky130hd at 16 MHz): 0 route violations, worst setup slack 1.433 ns (slow) and worst hold slack
+0.130 ns (fast), both with a 5% derate, 74 flip-flops in 3,638 µm² of cells.
 
 ## Not met
 
-Every row of the specification is met at every corner in the CI run of commit 9ee4930. One of our
+Every row of the specification is met at every corner in the CI run of commit a01faf9. One of our
 own rows and several of our own aims are not, and all stand in signoff/pending:
 
 - comparator_offset under mismatch on the extracted comparator, −15.39 to +15.26 mV against ±15 mV
   (first attempt; the cause is not yet found).
 - The model's mean codes miss the transistors' by 0.167 LSB at ff_hot against ±0.15 LSB (above),
   after three attempts. This was measured before the blocks were drawn.
-- CI time: 136.9 CPU minutes (clean-clone run of commit 4e5880a) against a budget of 130, and the
-  aims a run for the levels bench (9.6 to 10.0 CPU minutes a corner against 4.5), levels_cm (1.8 to
-  3.2 against 1.5) and front_end (1.02 to 1.06 against 1).
+- CI time: 333.7 CPU minutes and 53 min 18 s of wall time on 2.0 GHz cores (clean-clone run of
+  commit a01faf9), and 136.9 CPU minutes and 22 min 48 s in the run of commit 4e5880a, against a
+  budget of 130 CPU minutes and 30 minutes. The aims a run are missed as well, for the levels bench
+  (9.6 to 10.0 CPU minutes a corner in the run of 4e5880a against 4.5), levels_cm (1.8 to 3.2 against
+  1.5) and front_end (1.02 to 1.06 against 1).
 - `make sim-accuracy-all`: front_end's cheaper deck lies 0.031 LSB from the reference at ss_cold_high
   against 0.02.

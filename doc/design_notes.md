@@ -1274,6 +1274,20 @@ a bisection with fewer transient steps in comparator_offset, and a converter dec
 are held short only while the latch regenerates, so that it could run at reltol 2e-3. Each needs
 `make sim-accuracy` again. ci_cpu_time and the three aims a run stand in signoff/pending.
 
+### Clean-clone run of a01faf9
+
+The clean-clone `.ci/run` of commit a01faf9, on a machine of 8 cores at 2.0 GHz, was green and
+printed 333.73 CPU minutes and 53 min 18 s of wall time. Its converter decks took two to four times
+the CPU time of the run of 4e5880a (ngspice's own figures): levels 26.5 to 27.3 CPU minutes a corner
+for the deck alone, levels_cm 6.7 to 7.4 a run at the locked corners and the crossings, power 5.0
+to 7.6, and the new power_up 3.6 to 4.0. The new sequencer is not the cause. The power deck of tt
+run to 4 µs on this machine, side by side, took 122 s with the old sequencer and 117 s with the new
+one, in 44,796 and 44,653 Newton iterations. In an earlier run of commit 4fd9957 on this machine, crossings
+ended SIGNOFF FAIL, because levels_cm at ss_cold_high had reached 6.9 of its 10.35 µs when its 15
+minutes of wall time ran out while every configuration ran side by side; that run was stopped before
+frisar ended. levels_cm, power and power_up now have 45 minutes,
+as levels has.
+
 ## Solver settings against the reference
 
 `make sim-accuracy CORNER=C` holds the cheaper settings of the long benches against the reference
