@@ -1276,17 +1276,12 @@ are held short only while the latch regenerates, so that it could run at reltol 
 
 ### Clean-clone run of a01faf9
 
-The clean-clone `.ci/run` of commit a01faf9, on a machine of 8 cores at 2.0 GHz, was green and
-printed 333.73 CPU minutes and 53 min 18 s of wall time. Its converter decks took two to four times
-the CPU time of the run of 4e5880a (ngspice's own figures): levels 26.5 to 27.3 CPU minutes a corner
-for the deck alone, levels_cm 6.7 to 7.4 a run at the locked corners and the crossings, power 5.0
-to 7.6, and the new power_up 3.6 to 4.0. The new sequencer is not the cause. The power deck of tt
-run to 4 µs on this machine, side by side, took 122 s with the old sequencer and 117 s with the new
-one, in 44,796 and 44,653 Newton iterations. In an earlier run of commit 4fd9957 on this machine, crossings
-ended SIGNOFF FAIL, because levels_cm at ss_cold_high had reached 6.9 of its 10.35 µs when its 15
-minutes of wall time ran out while every configuration ran side by side; that run was stopped before
-frisar ended. levels_cm, power and power_up now have 45 minutes,
-as levels has.
+Green, 333.73 CPU minutes and 53 min 18 s on 8 cores at 2.0 GHz, where the converter decks took two
+to four times the CPU time of the run of 4e5880a (levels_cm 6.7 to 7.4 CPU minutes a run, power 5.0
+to 7.6). The sequencer change is not the cause, because the tt power deck to 4 µs took 122 s with the
+old sequencer and 117 s with the new one. A run of 4fd9957 failed because levels_cm at ss_cold_high ran
+out of its 15 minutes of wall time with every configuration side by side, so the converter benches
+now have 45 minutes.
 
 ## Solver settings against the reference
 
@@ -1390,23 +1385,14 @@ leave about 0.03 LSB of charge on the top plates, which the bench does not see.
 
 ## Power-up reset
 
-The converter benches start from the operating point with the supplies up, and drop the first
-conversion after reset, so none of them saw a converter powered from 0 V. benches/power_up.py ramps
-vdd, vref and the logic's supply from 0 V in 1 µs, releases rst_n at 1.5 µs, and drives each logic
-output into the core through a sky130_fd_sc_hd__buf_2 with 10 fF. At tt on commit 2086b4c (signoff
-sim, drawn blocks extracted) the first code after reset was 813 against 1010 and 1010 (−197 LSB,
-row power_up_first_code at ±2 LSB), and valid was high for it. The sequencer's reset held sample
-high, while the sampling switches charge their boost capacitors only while sample is low, so after
-the ramp they were empty and top_p reached only 1.047 V of a 1.603 V input by the first sampling
-instant. We fixed it in the sequencer, whose reset now holds sample low. The first conversion after
-reset now samples for four cycles instead of five, from the same edge 0, so its sampling instant is
-unchanged.
-At tt on commit 2fd7824 the first code was 1010 against 1010 and 1009 (+0.5 LSB), with top_p at
-1.603 V.
+The converter benches start with the supplies up and drop the first conversion, so none saw a
+power-up. benches/power_up.py ramps the supplies from 0 V in 1 µs, releases rst_n at 1.5 µs and drives
+the logic's outputs through buf_2 cells. At tt on commit 2086b4c the first code was 813 against 1010
+and 1010 (−197 LSB), with valid high. Reset held sample high, and the sampling switches charge their
+boost capacitors only while sample is low, so top_p reached 1.047 V of a 1.603 V input. Reset now
+holds sample low, and the first conversion samples four cycles from the same edge 0. At tt on
+commit 2fd7824 the first code was 1010 against 1010 and 1009.
 
-The bench took 4.6 CPU minutes at tt on commit 7e772cf. Scratch runs of its deck to 2.7 µs (ngspice
-alone, `rusage all`) took 101 s and 26,493 Newton iterations as written, 83 s and 22,443 without the
-1 nH package path on the logic's supply, which rang against the buffers alone, and 56 s and 22,409
-with no buffers. The buffers stay, because they are what the logic's outputs look like while the
-supplies ramp. The inductance went, and two following codes replace three, so the bench takes 2.6
-CPU minutes a corner (tt, commit 2086b4c).
+The bench first took 4.6 CPU minutes at tt (commit 7e772cf). A 1 nH package path on the logic's
+supply rang against the buffers alone and added a fifth more time points, so it went, and two
+following codes replaced three, which gives 2.6 CPU minutes at tt (commit 2086b4c).
