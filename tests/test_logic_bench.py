@@ -16,7 +16,6 @@ def test_bench_passes(tmp_path):
     assert logic_sim.figure(output, "failures") == 0
 
 
-
 def test_bench_fails_on_sample_high_before_edge_0(tmp_path):
     rtl_dir = logic_sim.patched_rtl(tmp_path, logic_sim.CASES / "sample_high_in_reset.patch")
     output = run_bench(tmp_path, rtl_dir)
