@@ -358,3 +358,9 @@ stand in signoff/pending where they are rows.
      - high
      - sample is low in reset.
      - row power_up_first_code.
+   * - T2
+     - No input source resistance was given, though the front end's third harmonic rises with it,
+       and the vref current quoted the vref power's µW figure.
+     - medium
+     - 50 Ω a side in Pins and Operating conditions; vref about 19 µA.
+     - doc/datasheet.md.

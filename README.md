@@ -40,7 +40,9 @@ comparator_input and crossings ended SIGNOFF PASS. frisar ended SIGNOFF OPEN, be
 offset under mismatch misses its row on the extracted comparator (below, and in signoff/pending).
 The drawn blocks are their extracted layouts in every bench, and cdac_switches, dither_dac and
 clock_buffer are schematics. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res
-and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The worst corner is given.
+and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low). The front-end and converter benches
+drive the input through 50 Ω a side, so every figure is for that source; a larger source resistance
+raises the front end's third harmonic. The worst corner is given.
 
 | row | limit | least | at tt | greatest | unit | source |
 |---|---|---|---|---|---|---|

@@ -18,8 +18,8 @@ schematics.
 
 | pin | direction | description |
 |---|---|---|
-| vinp, vinn | analog in | differential input, common mode 0.8 to 1.0 V, full scale ±vref differential (each side 0.05 to 1.75 V) |
-| vref | analog in | 1.5 V reference, about 29 µA mean at 1 MS/s |
+| vinp, vinn | analog in | differential input, common mode 0.8 to 1.0 V, full scale ±vref differential (each side 0.05 to 1.75 V), driven through 50 Ω a side. Every figure is for that source, and a larger source resistance raises the front end's third harmonic. |
+| vref | analog in | 1.5 V reference, about 19 µA mean at 1 MS/s (tt, power bench of CI run a01faf9, transistors) |
 | vdd, vss | supply | 1.71 to 1.89 V |
 | clk | in | 16 MHz, 50% duty, 16 clocks a conversion |
 | rst_n | in | asynchronous assert, synchronous release; hold low until vdd and vref are up |
@@ -35,6 +35,7 @@ schematics.
 | vref | | 1.5 | | V |
 | temperature | −40 | 27 | 85 | °C |
 | input common mode | 0.8 | 0.9 | 1.0 | V |
+| input source resistance, each side | | 50 | | Ω |
 | clock | | 16 | | MHz |
 | conversion rate | | 1 | | MS/s |
 
